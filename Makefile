@@ -1,0 +1,52 @@
+# ebeseg build: netlists, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+KITLIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+
+CELLS := ebeseg_out ebeseg_drv ebeseg_cmfb ebeseg_bias ebeseg_dly ebeseg_decap
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlist sim blocks test signoff ci clean
+.DELETE_ON_ERROR:
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is read back before it is kept
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
+	python3 tools/netcheck.py $@ $*
+
+# block benches: plain ngspice on the kit's combined library, one corner
+blocks: $(NETLISTS)
+	@mkdir -p build/blocks
+	for deck in benches/blocks/*.sp; do \
+	  name=$$(basename $$deck .sp); \
+	  python3 tools/blockrun.py $$deck $(CORNER) build/blocks/$$name || exit 1; \
+	done
+
+# the main job: the whole amplifier at typical
+sim: $(NETLISTS)
+	signoff sim signoff/ebeseg.toml function --corner tt
+
+test: $(NETLISTS)
+	python3 -m pytest -q tests
+
+signoff: $(NETLISTS)
+	signoff run signoff/ebeseg.toml
+
+# what CI runs: build, tests, the open items, then the whole sign-off
+ci: $(NETLISTS)
+	python3 -m pytest -q tests
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/ebeseg.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,58 @@
+* ebeseg board and package: everything outside the core, lumped with Q of 50 at 2.4 GHz
+
+.param f0=2.4e9 qext=50
+.param lbond=1n
+.param lchoke=10n kchoke=0.9
+.param cshunt=0.6p lmatch=4.7n rbalun=100
+.param rsrc=100
+
+* one bondwire with its loss
+.subckt ebeseg_bond a b
+lw a m {lbond}
+rw m b {2*pi*f0*lbond/qext}
+.ends
+
+* differential RF source, 100 ohm, dc-free
+.subckt ebeseg_rfsrc src_p src_n out_p out_n
+rsp src_p out_p {rsrc/2}
+rsn src_n out_n {rsrc/2}
+.ends
+
+* output: bondwires, center-tapped choke, L match, balun load
+.subckt ebeseg_rfnet rfout_p rfout_n vbrd load_p load_n
+xbp rfout_p pkg_p ebeseg_bond
+xbn rfout_n pkg_n ebeseg_bond
+
+lcp pkg_p cp {lchoke}
+rcp cp vbrd {2*pi*f0*lchoke/qext}
+lcn pkg_n cn {lchoke}
+rcn cn vbrd {2*pi*f0*lchoke/qext}
+kch lcp lcn {kchoke}
+
+cmp pkg_p sp {cshunt}
+rmp sp 0 {1/(2*pi*f0*cshunt*qext)}
+cmn pkg_n sn {cshunt}
+rmn sn 0 {1/(2*pi*f0*cshunt*qext)}
+
+lmp pkg_p mp {lmatch}
+rlp mp load_p {2*pi*f0*lmatch/qext}
+lmn pkg_n mn {lmatch}
+rln mn load_n {2*pi*f0*lmatch/qext}
+
+rbal load_p load_n {rbalun}
+rdp load_p 0 1meg
+rdn load_n 0 1meg
+.ends
+
+* board supply, its decoupling, and the chip's supply and ground bondwires
+.subckt ebeseg_supply vsrc vbrd vdd vssp
+rsup vsrc vbrd 0.05
+cbd vbrd bd1 100n
+rbd bd1 bd2 0.02
+lbd bd2 0 0.5n
+xbv vbrd vdd ebeseg_bond
+xg1 vssp 0 ebeseg_bond
+xg2 vssp 0 ebeseg_bond
+xg3 vssp 0 ebeseg_bond
+xg4 vssp 0 ebeseg_bond
+.ends
