@@ -1,9 +1,10 @@
 * ebeseg board and package: everything outside the core, lumped with Q of 50 at 2.4 GHz
 
+.param pi=3.141592653589793
 .param f0=2.4e9 qext=50
 .param lbond=1n
 .param lchoke=10n kchoke=0.9
-.param cshunt=0.6p lmatch=4.7n rbalun=100
+.param cshunt=0.73p lmatch=4.8n rbalun=100
 .param rsrc=100
 
 * one bondwire with its loss
@@ -25,8 +26,9 @@ xbn rfout_n pkg_n ebeseg_bond
 
 lcp pkg_p cp {lchoke}
 rcp cp vbrd {2*pi*f0*lchoke/qext}
-lcn pkg_n cn {lchoke}
-rcn cn vbrd {2*pi*f0*lchoke/qext}
+* the n half is wound on from the centre tap, so differential flux adds
+lcn cn pkg_n {lchoke}
+rcn vbrd cn {2*pi*f0*lchoke/qext}
 kch lcp lcn {kchoke}
 
 cmp pkg_p sp {cshunt}
