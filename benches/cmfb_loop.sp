@@ -18,13 +18,14 @@ xbp1 phi_in 0 0 vdig vdig phi1 sky130_fd_sc_hd__buf_2
 xbp2 phi_in 0 0 vdig vdig phi2 sky130_fd_sc_hd__buf_2
 xbp3 phi_in 0 0 vdig vdig phi3 sky130_fd_sc_hd__buf_2
 
-* the core's leaves, with each OTA output (ig_*o, vparko) apart from the gate it drives
+* the core's leaves, with each OTA output (ig_*o) apart from the gate it drives; the replica
+* loop's vpark is ig_r on the gate side and ig_ro on the OTA side
 xbias vdd 0 vssp pd vtail vcas vincm vbota irep rdy ebeseg_bias
 xdly vdd 0 pd rdy phi1 phi2 phi3 vtail ens_a ens_b ens_c ens_d park_a park_b park_c park_d ebeseg_dly
-xdrv vdd 0 rfin_p rfin_n vincm vtail ens_a ens_b ens_c ens_d ig_a ig_b ig_c ig_d vpark
+xdrv vdd 0 rfin_p rfin_n vincm vtail ens_a ens_b ens_c ens_d ig_a ig_b ig_c ig_d ig_r
 + ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n gr_p gr_n ebeseg_drv
 xcmfb vdd 0 vref vbota park_a park_b park_c park_d ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n gr_p gr_n
-+ ig_ao ig_bo ig_co ig_do vparko ebeseg_cmfb
++ ig_ao ig_bo ig_co ig_do ig_ro ebeseg_cmfb
 xout rfout_p rfout_n ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas irep vref vssp ebeseg_out
 xdecap vdd 0 ebeseg_decap
 
@@ -33,28 +34,20 @@ vbrk_a ig_a ig_ao dc 0 ac 0
 vbrk_b ig_b ig_bo dc 0 ac 0
 vbrk_c ig_c ig_co dc 0 ac 0
 vbrk_d ig_d ig_do dc 0 ac 0
-vbrk_r vpark vparko dc 0 ac 0
+vbrk_r ig_r ig_ro dc 0 ac 0
 iinj_a 0 ig_a dc 0 ac 0
 iinj_b 0 ig_b dc 0 ac 0
 iinj_c 0 ig_c dc 0 ac 0
 iinj_d 0 ig_d dc 0 ac 0
-iinj_r 0 vpark dc 0 ac 0
+iinj_r 0 ig_r dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 foreach loop a b c d r
-  if $loop eq r
-    set gate = vpark
-    set back = vparko
-  else
-    set gate = ig_{$loop}
-    set back = ig_{$loop}o
-  end
-
   alter vbrk_{$loop} ac=1
   ac dec 20 1meg 10g
-  let tv = -v($back)/v($gate)
+  let tv = -v(ig_{$loop}o)/v(ig_{$loop})
   set voltage = $curplot
   alter vbrk_{$loop} ac=0
 

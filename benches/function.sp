@@ -14,13 +14,13 @@ vp1 phi1_in 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
 
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
-.save v(load_p) v(load_n) i(vsup)
+.save v(load_p) v(load_n) i(v.xdut.xsup.vpa)
 .tran 2p 80n 0 4p
 
 .control
 run
 let out = v(load_p) - v(load_n)
-let isup = -i(vsup)
+let isup = i(v.xdut.xsup.vpa)
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt out isup

@@ -13,13 +13,13 @@ vp3 phi3_in 0 {vdd}
 
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
-.save i(vsup)
+.save i(v.xdut.xsup.vpa)
 .tran 10p 200n
 
 .control
 run
-meas tran isup avg i(vsup) from=150n to=200n
-let idd = -isup*1e6
+meas tran isup avg i(v.xdut.xsup.vpa) from=150n to=200n
+let idd = isup*1e6
 echo "idd_ua = $&idd"
 .endc
 .end

@@ -4,7 +4,7 @@ ebeseg sweep: all sections on, input stepped from small signal through 6 dBm out
 * small signal to 20 ns, then full code and 1 to 8 dB above it, 6 ns a level
 vsup vsrc 0 {vdd}
 vdig vdig 0 {vdd}
-bsp src_p 0 v = 0.5*vin_fs*pwl(time, 0, 0.1, 20n, 0.1, 20.1n, 1.0, 26n, 1.0, 26.1n, 1.259, 32n, 1.259, 32.1n, 1.413, 38n, 1.413, 38.1n, 1.585, 44n, 1.585, 44.1n, 1.778, 50n, 1.778, 50.1n, 1.995, 56n, 1.995, 56.1n, 2.239, 62n, 2.239, 62.1n, 2.512)*sin(2*pi*f0*time)
+bsp src_p 0 v = 0.5*vin_fs*pwl(time, 0, 0.1, 20n, 0.1, 20.1n, 1.0, 26n, 1.0, 26.1n, 1.259, 32n, 1.259, 32.1n, 1.413, 38n, 1.413, 38.1n, 1.585, 44n, 1.585, 44.1n, 1.778, 50n, 1.778, 50.1n, 1.995, 56n, 1.995, 56.1n, 2.239, 62n, 2.239, 62.1n, 2.512, 1u, 2.512)*sin(2*pi*f0*time)
 bsn src_n 0 v = -v(src_p)
 
 vpd pd_in 0 0
@@ -14,14 +14,14 @@ vp3 phi3_in 0 {vdd}
 
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
-.save v(load_p) v(load_n) v(src_p) v(src_n) i(vsup)
+.save v(load_p) v(load_n) v(src_p) v(src_n) i(v.xdut.xsup.vpa)
 .tran 2p 68n 0 4p
 
 .control
 run
 let out = v(load_p) - v(load_n)
 let vin = v(src_p) - v(src_n)
-let isup = -i(vsup)
+let isup = i(v.xdut.xsup.vpa)
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt out vin isup

@@ -37,7 +37,9 @@ def main(argv):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     with open(os.path.join(outdir, "run.log"), "w") as log:
+        # included files name $ROOT too, which ngspice reads from the environment
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=outdir,
+                                env=dict(os.environ, ROOT=root),
                                 stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(outdir, "run.log")).read()
     for line in text.splitlines():

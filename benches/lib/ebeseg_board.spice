@@ -46,13 +46,16 @@ rdp load_p 0 1meg
 rdn load_n 0 1meg
 .ends
 
-* board supply, its decoupling, and the chip's supply and ground bondwires
-.subckt ebeseg_supply vsrc vbrd vdd vssp
+* board supply and its decoupling, then the amplifier's own supply node (vpa: choke
+* centre tap and vdd bondwire) behind a current probe, so benches read the current
+* the amplifier draws rather than the ring of the board decoupling
+.subckt ebeseg_supply vsrc vpa vdd vssp
 rsup vsrc vbrd 0.05
 cbd vbrd bd1 100n
 rbd bd1 bd2 0.02
 lbd bd2 0 0.5n
-xbv vbrd vdd ebeseg_bond
+vpa vbrd vpa 0
+xbv vpa vdd ebeseg_bond
 xg1 vssp 0 ebeseg_bond
 xg2 vssp 0 ebeseg_bond
 xg3 vssp 0 ebeseg_bond
