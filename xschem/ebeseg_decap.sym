@@ -7,15 +7,12 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
-L 4 -100 0 -80 0 {}
-T {vdd} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
-L 4 -100 20 -80 20 {}
-T {vss} -75 14 0 0 0.2 0.2 {}
-T {@symname} -70 45 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
+B 4 -100 -20 100 40 {}
+T {@symname} -60 -40 0 0 0.25 0.25 {}
+T {@name} -60 -60 0 0 0.25 0.25 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
+L 7 -140 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=vss dir=inout}
+L 7 -140 20 -100 20 {}
+T {vss} -95 14 0 0 0.2 0.2 {}

@@ -7,81 +7,81 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 320 {}
-T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 -60 0 0 0.2 0.2 {}
+B 4 -100 -20 100 300 {}
+T {@symname} -60 -40 0 0 0.25 0.25 {}
+T {@name} -60 -60 0 0 0.25 0.25 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
 L 7 -140 0 -100 0 {}
-T {vdd} -95 -6 0 0 0.15 0.15 {}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
 B 5 -142.5 17.5 -137.5 22.5 {name=vss dir=inout}
 L 7 -140 20 -100 20 {}
-T {vss} -95 14 0 0 0.15 0.15 {}
+T {vss} -95 14 0 0 0.2 0.2 {}
 B 5 -142.5 37.5 -137.5 42.5 {name=rfin_p dir=in}
 L 7 -140 40 -100 40 {}
-T {rfin_p} -95 34 0 0 0.15 0.15 {}
+T {rfin_p} -95 34 0 0 0.2 0.2 {}
 B 5 -142.5 57.5 -137.5 62.5 {name=rfin_n dir=in}
 L 7 -140 60 -100 60 {}
-T {rfin_n} -95 54 0 0 0.15 0.15 {}
+T {rfin_n} -95 54 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=vincm dir=in}
 L 7 -140 80 -100 80 {}
-T {vincm} -95 74 0 0 0.15 0.15 {}
+T {vincm} -95 74 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=vtail dir=in}
 L 7 -140 100 -100 100 {}
-T {vtail} -95 94 0 0 0.15 0.15 {}
+T {vtail} -95 94 0 0 0.2 0.2 {}
 B 5 -142.5 117.5 -137.5 122.5 {name=ens_a dir=in}
 L 7 -140 120 -100 120 {}
-T {ens_a} -95 114 0 0 0.15 0.15 {}
+T {ens_a} -95 114 0 0 0.2 0.2 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=ens_b dir=in}
 L 7 -140 140 -100 140 {}
-T {ens_b} -95 134 0 0 0.15 0.15 {}
+T {ens_b} -95 134 0 0 0.2 0.2 {}
 B 5 -142.5 157.5 -137.5 162.5 {name=ens_c dir=in}
 L 7 -140 160 -100 160 {}
-T {ens_c} -95 154 0 0 0.15 0.15 {}
+T {ens_c} -95 154 0 0 0.2 0.2 {}
 B 5 -142.5 177.5 -137.5 182.5 {name=ens_d dir=in}
 L 7 -140 180 -100 180 {}
-T {ens_d} -95 174 0 0 0.15 0.15 {}
+T {ens_d} -95 174 0 0 0.2 0.2 {}
 B 5 -142.5 197.5 -137.5 202.5 {name=ig_a dir=in}
 L 7 -140 200 -100 200 {}
-T {ig_a} -95 194 0 0 0.15 0.15 {}
+T {ig_a} -95 194 0 0 0.2 0.2 {}
 B 5 -142.5 217.5 -137.5 222.5 {name=ig_b dir=in}
 L 7 -140 220 -100 220 {}
-T {ig_b} -95 214 0 0 0.15 0.15 {}
+T {ig_b} -95 214 0 0 0.2 0.2 {}
 B 5 -142.5 237.5 -137.5 242.5 {name=ig_c dir=in}
 L 7 -140 240 -100 240 {}
-T {ig_c} -95 234 0 0 0.15 0.15 {}
+T {ig_c} -95 234 0 0 0.2 0.2 {}
 B 5 -142.5 257.5 -137.5 262.5 {name=ig_d dir=in}
 L 7 -140 260 -100 260 {}
-T {ig_d} -95 254 0 0 0.15 0.15 {}
+T {ig_d} -95 254 0 0 0.2 0.2 {}
 B 5 -142.5 277.5 -137.5 282.5 {name=vpark dir=in}
 L 7 -140 280 -100 280 {}
-T {vpark} -95 274 0 0 0.15 0.15 {}
+T {vpark} -95 274 0 0 0.2 0.2 {}
 B 5 137.5 -2.5 142.5 2.5 {name=ga_p dir=out}
 L 7 100 0 140 0 {}
-T {ga_p} 95 -6 0 1 0.15 0.15 {}
+T {ga_p} 95 -6 0 1 0.2 0.2 {}
 B 5 137.5 17.5 142.5 22.5 {name=ga_n dir=out}
 L 7 100 20 140 20 {}
-T {ga_n} 95 14 0 1 0.15 0.15 {}
+T {ga_n} 95 14 0 1 0.2 0.2 {}
 B 5 137.5 37.5 142.5 42.5 {name=gb_p dir=out}
 L 7 100 40 140 40 {}
-T {gb_p} 95 34 0 1 0.15 0.15 {}
+T {gb_p} 95 34 0 1 0.2 0.2 {}
 B 5 137.5 57.5 142.5 62.5 {name=gb_n dir=out}
 L 7 100 60 140 60 {}
-T {gb_n} 95 54 0 1 0.15 0.15 {}
+T {gb_n} 95 54 0 1 0.2 0.2 {}
 B 5 137.5 77.5 142.5 82.5 {name=gc_p dir=out}
 L 7 100 80 140 80 {}
-T {gc_p} 95 74 0 1 0.15 0.15 {}
+T {gc_p} 95 74 0 1 0.2 0.2 {}
 B 5 137.5 97.5 142.5 102.5 {name=gc_n dir=out}
 L 7 100 100 140 100 {}
-T {gc_n} 95 94 0 1 0.15 0.15 {}
+T {gc_n} 95 94 0 1 0.2 0.2 {}
 B 5 137.5 117.5 142.5 122.5 {name=gd_p dir=out}
 L 7 100 120 140 120 {}
-T {gd_p} 95 114 0 1 0.15 0.15 {}
+T {gd_p} 95 114 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=gd_n dir=out}
 L 7 100 140 140 140 {}
-T {gd_n} 95 134 0 1 0.15 0.15 {}
+T {gd_n} 95 134 0 1 0.2 0.2 {}
 B 5 137.5 157.5 142.5 162.5 {name=gr_p dir=out}
 L 7 100 160 140 160 {}
-T {gr_p} 95 154 0 1 0.15 0.15 {}
+T {gr_p} 95 154 0 1 0.2 0.2 {}
 B 5 137.5 177.5 142.5 182.5 {name=gr_n dir=out}
 L 7 100 180 140 180 {}
-T {gr_n} 95 174 0 1 0.15 0.15 {}
+T {gr_n} 95 174 0 1 0.2 0.2 {}

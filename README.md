@@ -41,8 +41,9 @@ The tests, which CI runs through `.ci/run`:
     make ci
 
 `make ci` netlists the leaf schematics, runs the tests of the envelope
-reader, prints the open items of `signoff/pending` and runs
-`signoff run signoff/ebeseg.toml` over every bench at every corner.
+reader and of the schematic generators, prints the open items of
+`signoff/pending` and runs `signoff run signoff/ebeseg.toml` over every
+bench at every corner.
 
 ## Tools
 
@@ -61,10 +62,11 @@ xschem symbols, combined ngspice models and sky130_fd_sc_hd cells.
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells and their symbols |
+| xschem/gen/ | the generators of the leaf cells and symbols (`make schematics`); edit these, not the .sch files |
 | spice/ | ebeseg_core, the leaves wired as one amplifier |
 | benches/ | ngspice decks of the sign-off benches; lib/ holds the board, package and source models |
 | benches/blocks/ | block benches used while sizing a leaf (`make blocks`) |
 | tools/ | the envelope reader and netlist checks |
-| tests/ | tests of the envelope reader |
+| tests/ | tests of the envelope reader, and a check that each leaf cell matches its generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review findings and design notes |
