@@ -9,10 +9,11 @@ PTAT_RS_L = 45
 CTAT_RC_L = 45.5
 
 # outputs
-CASCODE_W, CASCODE_NF = 20, 4
-CASCODE_SOURCE_W, CASCODE_SOURCE_NF = 26.8, 6
-INCM_SOURCE_W = 13.4
-TAIL_REPLICA_W, TAIL_REPLICA_L = 0.8, 0.5
+CASCODE_W, CASCODE_NF = 60, 12
+CASCODE_SOURCE_W, CASCODE_SOURCE_NF = 80.4, 18
+INCM_SOURCE_W, INCM_SOURCE_NF = 67, 10
+INCM_REPLICA_W, INCM_REPLICA_NF = 2.5, 1
+INCM_DROP_R = 3.6e3
 BOTA_SOURCE_W = 6.7
 DETECTOR_RY_L = 146
 
@@ -54,13 +55,16 @@ def build():
     c.nmos("MDO", "vbota", "pd", "vss", "vss", 0.42, 0.15)
     c.nmos("MDK", "vcas", "pd", "vssp", "vssp", 0.42, 0.15)
     c.nmos("MDM", "vincm", "pd", "vss", "vss", 0.42, 0.15)
+    c.nmos("MDR", "irep", "pd", "vssp", "vssp", 0.42, 0.15,
+           note="replica node low, so vref falls to its level at wake")
 
     # vtail, half ptat half ctat
     c.pmos("MTB", "vtail", "vpb", "vdd", "vdd", 32.5, 0.5, nf=8, note="8.125 units")
     c.pmos("MTC", "vtail", "vpc", "vdd", "vdd", 32.5, 0.5, nf=8, model=CTAT_PMOS, note="8.125 units")
     c.nmos("MTD", "vtail", "vtail", "vss", "vss", 8, 0.5, note="driver tail copy")
-    c.cap("CT1", "vtail", "vss", 36, note="5.2 pF with ct2")
-    c.cap("CT2", "vtail", "vss", 36)
+    for i in range(4):
+        c.cap(f"CT{i + 1}", "vtail", "vss", 50,
+              note="20 pF holds vtail while tails switch" if i == 0 else None)
     c.cap("Cw_vtail", "vtail", "vss", 3)
 
     # irep
@@ -69,16 +73,19 @@ def build():
     c.cap("Cw_irep", "irep", "vss", 2)
 
     # vcas, two vgs drops
-    c.pmos("MKP", "vcas", "vpb", "vdd", "vdd", CASCODE_SOURCE_W, 0.5, nf=CASCODE_SOURCE_NF, note="40 uA")
+    c.pmos("MKP", "vcas", "vpb", "vdd", "vdd", CASCODE_SOURCE_W, 0.5, nf=CASCODE_SOURCE_NF, note="120 uA, vcas up in 40 ns")
     c.nmos("MK1", "vcas", "vcas", "nk", "vssp", CASCODE_W, 0.15, nf=CASCODE_NF, note="low density for 1.4 V")
     c.nmos("MK2", "nk", "nk", "vssp", "vssp", CASCODE_W, 0.15, nf=CASCODE_NF)
     c.cap("CK", "vcas", "vssp", 32, note="2 pF")
     c.cap("Cw_vcas", "vcas", "vssp", 3)
 
     # vincm, driver replica
-    c.pmos("MIP", "vincm", "vpb", "vdd", "vdd", INCM_SOURCE_W, 0.5, nf=2, note="20 uA")
-    c.nmos("MII", "vincm", "vincm", "nt", "vss", 0.5, 0.15, note="input device density")
-    c.nmos("MIT", "nt", "vincm", "vss", "vss", TAIL_REPLICA_W, TAIL_REPLICA_L, note="tail replica in triode")
+    c.pmos("MIP", "vincm", "vpb", "vdd", "vdd", INCM_SOURCE_W, 0.5, nf=INCM_SOURCE_NF,
+           note="100 uA charges the input bias in 30 ns")
+    c.nmos("MII", "vincm", "vincm", "nt", "vss", INCM_REPLICA_W, 0.15, nf=INCM_REPLICA_NF,
+           note="input device density")
+    c.resistor("RIT", "nt", "vss", "vss", INCM_DROP_R, 1,
+               note="tail headroom, falls with the resistor corner")
     c.cap("Cw_vincm", "vincm", "vss", 2)
 
     # vbota

@@ -10,7 +10,7 @@ SENSE_R, SENSE_R_W = 10e3, 0.35
 
 # five-transistor ota of each loop
 PAIR_W, PAIR_L = 2, 0.5
-LOAD_W, LOAD_L = 1, 0.25
+LOAD_W, LOAD_L = 1.4, 0.35
 TAIL_W, TAIL_L = 2, 1
 TAIL_SWITCH_W = 2
 COMPENSATION_SIDE = {"a": 9.3, "b": 9.3, "c": 8, "d": 4.2, "r": 10}
@@ -20,10 +20,10 @@ PARK_GATE_N_W, PARK_GATE_P_W = 4, 8
 INVERTER_P_W, INVERTER_N_W = 0.84, 0.42
 
 # vpark follower
-FOLLOWER_TAIL_COPIES = 4
+FOLLOWER_TAIL_COPIES = 16
 FOLLOWER_W, FOLLOWER_L = 8, 0.35
-FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L = 2, 1
-RESERVOIR_SIDE = 32
+FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L = 8, 1
+RESERVOIR_SIDE = 72
 
 WIRE_CAP_SIDE = 2
 
@@ -35,7 +35,7 @@ def ota(c, x, out, enable, first):
            note="lvt pair, tail near 0.24 V" if first else None)
     c.nmos(f"MO{X}R", out, "vref", tail, "vss", PAIR_W, PAIR_L, model="nfet_01v8_lvt")
     c.pmos(f"MO{X}D", diode, diode, "vdd", "vdd", LOAD_W, LOAD_L,
-           note="short load, mirror pole high" if first else None)
+           note="mirror pole near 300 MHz" if first else None)
     c.pmos(f"MO{X}O", out, diode, "vdd", "vdd", LOAD_W, LOAD_L)
     c.nmos(f"MO{X}T", tail, "vbota", foot, "vss", TAIL_W, TAIL_L, note="10 uA tail" if first else None)
     c.nmos(f"MO{X}E", foot, enable, "vss", "vss", TAIL_SWITCH_W, LOGIC_L,
@@ -84,7 +84,8 @@ def build():
     c.pmos("MBF", "vpark_buf", "vpark_buf", "buf_tail", "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt")
     c.nmos("MBM", "buf_mirror", "buf_mirror", "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
     c.nmos("MBO", "vpark_buf", "buf_mirror", "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
-    c.cap("CRES", "vpark_buf", "vss", RESERVOIR_SIDE, note="reservoir takes the switch kick")
+    c.cap("CRES", "vpark_buf", "vdd", RESERVOIR_SIDE,
+          note="10 pF to vdd takes the switch kick")
 
     # wire loads
     for net in ["vref", "vpark", "vpark_buf", "ig_a", "ig_b", "ig_c", "ig_d"]:
