@@ -22,7 +22,7 @@ INVERTER_P_W, INVERTER_N_W = 0.84, 0.42
 # vpark follower
 FOLLOWER_TAIL_COPIES = 16
 FOLLOWER_W, FOLLOWER_L = 8, 0.35
-FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L = 8, 1
+FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L = 32, 1
 RESERVOIR_SIDE = 72
 
 WIRE_CAP_SIDE = 2
@@ -41,6 +41,18 @@ def ota(c, x, out, enable, first):
     c.nmos(f"MO{X}E", foot, enable, "vss", "vss", TAIL_SWITCH_W, LOGIC_L,
            note="tail switch" if first else ("held on" if x == "r" else None))
     c.cap(f"CC{X}", out, "vdd", COMPENSATION_SIDE[x], note="sets loop bandwidth" if first else None)
+
+
+def follower(c, name, out, note):
+    tail, mirror = f"buf_tail_{name.lower()}", f"buf_mirror_{name.lower()}"
+    for i in range(FOLLOWER_TAIL_COPIES):
+        c.pmos(f"MF{name}T{i}", tail, "buf_bias", "vdd", "vdd", 2, 0.5,
+               note="follower tail copies" if i == 0 and name == "R" else None)
+    c.pmos(f"MF{name}I", mirror, "vpark_ota", tail, "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt",
+           note=note)
+    c.pmos(f"MF{name}F", out, out, tail, "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt")
+    c.nmos(f"MF{name}M", mirror, mirror, "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
+    c.nmos(f"MF{name}O", out, mirror, "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
 
 
 def build():
@@ -67,28 +79,23 @@ def build():
         c.nmos(f"MP{X}N", out, park, "vpark_buf", "vss", PARK_GATE_N_W, LOGIC_L, note="park gate" if first else None)
         c.pmos(f"MP{X}P", out, parkb, "vpark_buf", "vdd", PARK_GATE_P_W, LOGIC_L)
 
-    # replica-driver loop, always on
+    # replica-driver loop, always on; its ota drives two matched followers, one for the
+    # replica's own injector gate and one for the parked gates, so the follower offset
+    # is inside the loop and cancels
     for side in "pn":
         c.resistor(f"RSR{side.upper()}0", f"gr_{side}", "sense_r", "vss", SENSE_R, SENSE_R_W,
                    note="sense as for one unit" if side == "p" else None)
-    ota(c, "r", "vpark", "vdd", False)
+    ota(c, "r", "vpark_ota", "vdd", False)
 
-    # vpark follower for parked gates
     c.nmos("MBB", "buf_bias", "vbota", "vss", "vss", TAIL_W, TAIL_L, note="10 uA into pmos bias")
     c.pmos("MBD", "buf_bias", "buf_bias", "vdd", "vdd", 2, 0.5)
-    for i in range(FOLLOWER_TAIL_COPIES):
-        c.pmos(f"MBT{i}", "buf_tail", "buf_bias", "vdd", "vdd", 2, 0.5,
-               note="follower tail copies" if i == 0 else None)
-    c.pmos("MBI", "buf_mirror", "vpark", "buf_tail", "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt",
-           note="pmos input reaches low vpark")
-    c.pmos("MBF", "vpark_buf", "vpark_buf", "buf_tail", "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt")
-    c.nmos("MBM", "buf_mirror", "buf_mirror", "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
-    c.nmos("MBO", "vpark_buf", "buf_mirror", "vss", "vss", FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L)
+    follower(c, "R", "vpark", note="follower inside the replica loop")
+    follower(c, "B", "vpark_buf", note="matched follower for parked gates")
     c.cap("CRES", "vpark_buf", "vdd", RESERVOIR_SIDE,
           note="10 pF to vdd takes the switch kick")
 
     # wire loads
-    for net in ["vref", "vpark", "vpark_buf", "ig_a", "ig_b", "ig_c", "ig_d"]:
+    for net in ["vref", "vpark", "vpark_ota", "vpark_buf", "ig_a", "ig_b", "ig_c", "ig_d"]:
         c.cap(f"Cw_{net}", net, "vss", WIRE_CAP_SIDE)
     return c
 
