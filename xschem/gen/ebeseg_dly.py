@@ -91,7 +91,8 @@ def build():
         c.nmos("MCN" + x, "co_" + x, "on_" + x, "ct_" + x, "vss", COMPARATOR_W, LOGIC_L)
         c.nmos("MCT" + x, "ct_" + x, "vtail", "vss", "vss", COMPARATOR_TAIL_W, COMPARATOR_TAIL_L,
                note="quarter tail")
-        c.nmos("MCW" + x, "co_" + x, "vdd", "vss", "vss", MIN_W, 4, note="holds off while vtail is down")
+        c.nmos("MCW" + x, "co_" + x, "go", "vss", "vss", MIN_W, 4,
+               note="holds off while vtail is down, open in power-down")
         tail_chain(c, x, "co_" + x, load, first)
 
     # section a matching path
