@@ -19,7 +19,7 @@ COMPARATOR_W = 2
 COMPARATOR_TAIL_W, COMPARATOR_TAIL_L = 4, 0.5
 
 # park delay and section a padding
-PARK_R_L = 14
+PARK_R_L = 7
 PARK_C_SIDE = 5.85
 PAD_R_L = 10.0
 PAD_C_SIDE = 4.0
@@ -43,7 +43,7 @@ def nand(c, tag, a, b, y, wn, note=None):
 
 def park(c, x, en):
     out = "park_" + x.lower()
-    c.rhp("RP" + x, en, "pr_" + x, "vss", 0.35, PARK_R_L, note="park delay rc, 1 ns")
+    c.rhp("RP" + x, en, "pr_" + x, "vss", 0.35, PARK_R_L, note="park delay rc, 0.5 ns")
     c.cap("CP" + x, "pr_" + x, "vss", PARK_C_SIDE)
     inv(c, "PA" + x, "pr_" + x, "pb_" + x, MIN_W)
     inv(c, "PB" + x, "pb_" + x, "pc_" + x, MIN_W)
