@@ -1,0 +1,49 @@
+Envelope settling at ss_cold after a wake
+=========================================
+
+At ss_cold the slowest toggle is B, C and D turning on at successive 6.25 ns
+samples about 120 ns after a wake in S1. The envelope is measured from D's
+control edge. Section D's common mode rises through its load to within about
+0.1 V of vref in 1.5 ns, then its loop trims the rest, and its turn-on pulls
+the common mode of the sections already on down by about 20 mV for a
+nanosecond. The envelope overshoots its final value by about 2% and comes
+within 1% after 6.5 to 7 ns, against 6 ns. The same sequence from rest takes
+about 5.7 ns and single turn-ons 5.4 ns or less. Every toggle at tt and ff_hot
+settles within 4.1 ns.
+
+Attempts, each a toggle run at ss_cold (worst envelope settling of the nine
+events):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst settling
+     - Kept
+   * - starting point, follower for parked gates with 10 pF reservoir
+     - 7.83 ns
+     - yes
+   * - reservoir 30 pF
+     - 8.85 ns
+     - no
+   * - matched followers, the one inside the replica loop
+     - 6.72 ns
+     - yes
+   * - on-chip decoupling doubled to 78 pF
+     - 6.72 ns
+     - no
+   * - park released 2 ns after the drain switch closes
+     - 7.53 ns
+     - no
+   * - park released after 0.5 ns
+     - 6.45 ns
+     - yes
+   * - park released after 0.25 ns
+     - 6.58 ns
+     - no
+
+The remaining error comes from the common-mode loop's own response once the
+park is released, and from the dip that a turning-on section causes in the
+others. A faster loop at ss_cold, or a turn-on that starts the section's
+common mode closer to vref before the loop takes over, are the next steps.
+The row stays open in signoff/pending with its figure.
