@@ -9,4 +9,5 @@ through the comparator to ground. Its gate now follows the enable (go), so the
 path is open in power-down. An operating point of the leaves at ff_hot in
 power-down then gives 0.76 uA in the delay cells, 1.4 uA in the bias and
 6.3 uA in the drivers, whose 24 um drain switches leak about 0.8 uA each at
-85 C. The drivers' leakage keeps the row above its stretch goal.
+85 C. The whole-core sleep run at ff_hot then reads 12.4 uA, and the drivers'
+leakage keeps the row above its stretch goal.
