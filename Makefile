@@ -1,5 +1,3 @@
-# ebeseg build: netlists, benches and sign-off
-
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

@@ -208,7 +208,7 @@ def toggle_file(path, delays):
 
 def toggle_figures(path, capsys):
     code = env.main(["toggle", str(path), "--sections", "b,c", "--events",
-                     "b_off:phi1:10e-9:24e-9", "c_off:phi2:25e-9:39e-9"])
+                     "b_off:phi1:10e-9:24e-9", "c_off:phi2:25e-9:39e-9", "--successive", "c_off"])
     assert code == 0
     figures = {}
     for line in capsys.readouterr().out.splitlines():
@@ -231,6 +231,7 @@ def test_toggle_reader_settling_and_skew(tmp_path, capsys):
     assert float(figures["delay_b_off_ps"][0]) == pytest.approx(300, abs=30)
     assert float(figures["delay_c_off_ps"][0]) == pytest.approx(600, abs=30)
     assert float(figures["skew_ps"][0]) == pytest.approx(300, abs=50)
+    assert figures["successive_settle_ns"] == figures["envelope_settle_ns"][1:]
 
 
 def test_toggle_skew_in_the_other_order(tmp_path, capsys):

@@ -270,6 +270,8 @@ def bench_toggle(args):
         print(f"envelope_settle_ns = {envelope_ns:.3f}")
         print(f"cm_settle_ns = {cm_ns:.3f}")
         print(f"event_{label} = envelope {envelope_ns:.3f} ns, common mode {cm_ns:.3f} ns")
+        if label in args.successive:
+            print(f"successive_settle_ns = {envelope_ns:.3f}")
         section, _, direction = label.partition("_")
         if len(section) == 1 and direction in delays:
             middle = crossing_time(t_env, env, edge, stop, (before + final) / 2)
@@ -345,6 +347,8 @@ def main(argv=None):
     p.add_argument("--events", nargs="+", required=True,
                    help="LABEL:PIN:NEAR:STOP, e.g. d_off:phi3:12e-9:24e-9")
     p.add_argument("--sections", default="a,b,c,d")
+    p.add_argument("--successive", nargs="*", default=[],
+                   help="labels of events that end a run of turn-ons at successive samples")
     p.set_defaults(run=bench_toggle)
 
     p = sub.add_parser("wake")
