@@ -11,4 +11,4 @@ the flux, so the drains saw only the leakage inductance of about 1 nH a side
 The n half is now wound on from the centre tap (its inductor runs from the tap
 towards the drain), so differential flux adds and common-mode flux cancels.
 The output stage then sees 149.6 + j1.0 ohm a side at 2.4 GHz, and the
-common-mode inductance stays near 1 nH a side, as the plan intends.
+common-mode inductance stays near 1 nH a side.
