@@ -58,6 +58,7 @@ yet. The run ends in SIGNOFF OPEN: every failing item is listed in
 | routing and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 | supply current in power-down, taken from a transient (transistors) | at most 2 | 12.395 | uA | ff_hot | 12.395 | 12.395 | missed on the schematic (stretch) |
 | spread across sections of the delay from control edge to the output envelope's 50% point, worse of rising and falling (transistors) | at most 100 | 256.1 | ps | tt | 156.8 | 256.1 | missed on the schematic (stretch) |
+| B, C, D on at successive 6.25 ns samples from S1, from rest and 120 ns after a wake: envelope within 1% of final, from D's control edge (transistors) | at most 6 | 6.451 | ns | ss_cold | 3.874 | 6.451 | missed on the schematic |
 
 ## Use
 
