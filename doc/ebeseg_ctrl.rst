@@ -47,9 +47,10 @@ Alignment
 phi and the shifted samples leave on the same clock edge, and phi is then
 delayed to match the latency of the DAC and upconverter. That latency need
 not be a whole number of 6.25 ns cycles. With whole-cycle steps alone, a
-latency of 2.5 cycles leaves phi 3.1 ns early or late, which gives about
--29 dBc of IM3 for two tones 10 MHz apart, or about -27 dBc with the
-compression of the output stage added, against the specification's -28 dBc.
+latency of 2.5 cycles leaves phi 3.1 ns early or late. A hand estimate, not
+yet simulated, puts that at about -29 dBc of IM3 for two tones 10 MHz apart,
+or about -27 dBc with the compression of the output stage added, against the
+specification's -28 dBc.
 
 The alignment therefore has a half-cycle step: align[2:0] sets whole cycles,
 and a further bit launches phi from the falling clock edge. The worst

@@ -111,6 +111,14 @@ def test_phase_margin_of_a_two_pole_loop():
     assert 60 < margin < 80
 
 
+def test_phase_margin_refuses_positive_feedback():
+    freq = np.logspace(5, 10, 501)
+    s = 2j * math.pi * freq
+    loop = -120.0 / ((1 + s / (2 * math.pi * 1e6)) * (1 + s / (2 * math.pi * 300e6)))
+    with pytest.raises(env.WaveError):
+        env.phase_margin(freq, loop)
+
+
 def test_phase_margin_needs_a_crossing():
     freq = np.logspace(5, 9, 100)
     with pytest.raises(env.WaveError):

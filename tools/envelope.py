@@ -159,6 +159,8 @@ def interpolate_at(xs, ys, target):
 
 def phase_margin(freq, loop):
     """Phase margin in degrees from a complex loop gain against frequency."""
+    if abs(np.angle(loop[0])) > math.pi / 2:
+        raise WaveError("loop gain at the lowest frequency is not negative feedback")
     magnitude = np.abs(loop)
     above = magnitude >= 1
     if not above[0] or np.all(above):
