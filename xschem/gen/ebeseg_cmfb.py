@@ -19,7 +19,8 @@ COMPENSATION_SIDE = {"a": 9.3, "b": 9.3, "c": 8, "d": 4.2, "r": 10}
 PARK_GATE_N_W, PARK_GATE_P_W = 4, 8
 INVERTER_P_W, INVERTER_N_W = 0.84, 0.42
 
-# vpark follower
+# vpark followers, tails mirrored from one bias diode
+FOLLOWER_BIAS_W, FOLLOWER_BIAS_L = 2, 0.5
 FOLLOWER_TAIL_COPIES = 16
 FOLLOWER_W, FOLLOWER_L = 8, 0.35
 FOLLOWER_MIRROR_W, FOLLOWER_MIRROR_L = 32, 1
@@ -46,7 +47,7 @@ def ota(c, x, out, enable, first):
 def follower(c, name, out, note):
     tail, mirror = f"buf_tail_{name.lower()}", f"buf_mirror_{name.lower()}"
     for i in range(FOLLOWER_TAIL_COPIES):
-        c.pmos(f"MF{name}T{i}", tail, "buf_bias", "vdd", "vdd", 2, 0.5,
+        c.pmos(f"MF{name}T{i}", tail, "buf_bias", "vdd", "vdd", FOLLOWER_BIAS_W, FOLLOWER_BIAS_L,
                note="follower tail copies" if i == 0 and name == "R" else None)
     c.pmos(f"MF{name}I", mirror, "vpark_ota", tail, "vdd", FOLLOWER_W, FOLLOWER_L, model="pfet_01v8_lvt",
            note=note)
@@ -88,7 +89,7 @@ def build():
     ota(c, "r", "vpark_ota", "vdd", False)
 
     c.nmos("MBB", "buf_bias", "vbota", "vss", "vss", TAIL_W, TAIL_L, note="10 uA into pmos bias")
-    c.pmos("MBD", "buf_bias", "buf_bias", "vdd", "vdd", 2, 0.5)
+    c.pmos("MBD", "buf_bias", "buf_bias", "vdd", "vdd", FOLLOWER_BIAS_W, FOLLOWER_BIAS_L)
     follower(c, "R", "vpark", note="follower inside the replica loop")
     follower(c, "B", "vpark_buf", note="matched follower for parked gates")
     c.cap("CRES", "vpark_buf", "vdd", RESERVOIR_SIDE,
