@@ -7,16 +7,12 @@ CELLS := ebeseg_out ebeseg_drv ebeseg_cmfb ebeseg_bias ebeseg_dly ebeseg_decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all schematics netlist sim blocks test signoff ci clean
+.PHONY: all netlist sim blocks test signoff ci clean
 .DELETE_ON_ERROR:
 
 all: netlist
 
 netlist: $(NETLISTS)
-
-# the leaf schematics and symbols are written by xschem/gen, never by hand
-schematics:
-	for cell in $(CELLS); do python3 xschem/gen/$$cell.py || exit 1; done
 
 # xschem exits 0 on a missing symbol, so the netlist is read back before it is kept
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -114,18 +114,22 @@ foreach s a b c d
 end
 let vp = v(vpark)
 echo "vpark = $&vp"
-let tail_a = -v(xdrv.tail_a0)
-let iinj_a = @m.xdrv.xmia0.msky130_fd_pr__pfet_01v8[id]
-let isw_a = @m.xdrv.xmsa0.msky130_fd_pr__pfet_01v8[id]
+let tail_a = -v(xdrv.tail_a)
+let iinj_a = @m.xdrv.xminj_a.msky130_fd_pr__pfet_01v8[id]
+let isw_a = @m.xdrv.xmsw_a.msky130_fd_pr__pfet_01v8[id]
 let share_a = 100 * iinj_a / isw_a
-let isw_b = @m.xdrv.xmsb0.msky130_fd_pr__pfet_01v8[id]
-let share_b = 100 * @m.xdrv.xmib0.msky130_fd_pr__pfet_01v8[id] / isw_b
-let isw_c = @m.xdrv.xmsc0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmsc1.msky130_fd_pr__pfet_01v8[id]
-let share_c = 100 * (@m.xdrv.xmic0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmic1.msky130_fd_pr__pfet_01v8[id]) / isw_c
-let isw_d = @m.xdrv.xmsd0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmsd1.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmsd2.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmsd3.msky130_fd_pr__pfet_01v8[id]
-let share_d = 100 * (@m.xdrv.xmid0.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmid1.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmid2.msky130_fd_pr__pfet_01v8[id] + @m.xdrv.xmid3.msky130_fd_pr__pfet_01v8[id]) / isw_d
-let isw_r = @m.xdrv.xmsr.msky130_fd_pr__pfet_01v8[id]
-let share_r = 100 * @m.xdrv.xmir.msky130_fd_pr__pfet_01v8[id] / isw_r
+let isw_b = @m.xdrv.xmsw_b.msky130_fd_pr__pfet_01v8[id]
+let share_b = 100 * @m.xdrv.xminj_b.msky130_fd_pr__pfet_01v8[id] / isw_b
+* units of sections c and d carry bracketed names, which ngspice cannot address with @,
+* so their currents come from the load and cm resistor drops, scaled by the replica resistors
+let rload = (v(gr_p) - v(xdrv.cm_r)) / (4 * @r.xdrv.xrload_r_p0.rbody[i])
+let rcm = (v(xdrv.cm_r) - v(xdrv.sw_r)) / (4 * @r.xdrv.xrcm_r0.rbody[i])
+let isw_c = 2 * (2 * v(xdrv.cm_c) - v(gc_p) - v(gc_n)) / rload
+let share_c = 100 * (isw_c - 2 * (v(xdrv.sw_c) - v(xdrv.cm_c)) / rcm) / isw_c
+let isw_d = 4 * (2 * v(xdrv.cm_d) - v(gd_p) - v(gd_n)) / rload
+let share_d = 100 * (isw_d - 4 * (v(xdrv.sw_d) - v(xdrv.cm_d)) / rcm) / isw_d
+let isw_r = @m.xdrv.xmsw_r.msky130_fd_pr__pfet_01v8[id]
+let share_r = 100 * @m.xdrv.xminj_r.msky130_fd_pr__pfet_01v8[id] / isw_r
 foreach s a b c d r
   let ma = -1000 * isw_{$s}
   let sh = -share_{$s}
@@ -136,7 +140,7 @@ let idrv = 1000 * i(vmdrv)
 let icmfb = 1000 * i(vmeas)
 echo "idriver_ma = $&idrv"
 echo "icmfb_ma = $&icmfb"
-let vtl = v(xdrv.tail_a0)
+let vtl = v(xdrv.tail_a)
 echo "tail_node_a = $&vtl"
 let vin = v(xdrv.in_p)
 echo "vin_dc = $&vin"
