@@ -1,16 +1,19 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KITLIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 
 CELLS := ebeseg_out ebeseg_drv ebeseg_cmfb ebeseg_bias ebeseg_dly ebeseg_decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := ebeseg_drv ebeseg_cmfb ebeseg_out
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlist sim blocks test signoff ci clean
+.PHONY: all netlist layout sim blocks test signoff ci clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1
 	python3 tools/netcheck.py $@ $*
+
+# drawn blocks, one Magic script each; magic exits 0 after a script error, so the
+# gds is removed first and looked for after
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
 
 # block benches: plain ngspice on the kit's combined library, one corner
 blocks: $(NETLISTS)
@@ -36,15 +49,18 @@ sim: $(NETLISTS)
 test: $(NETLISTS)
 	python3 -m pytest -q tests
 
-signoff: $(NETLISTS)
-	signoff run signoff/ebeseg.toml
+# every configuration: each drawn block on its own, then the whole amplifier
+CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/ebeseg.toml
+
+signoff: $(NETLISTS) $(LAYOUTS)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: build, tests, the open items, then the whole sign-off
-ci: $(NETLISTS)
+ci: $(NETLISTS) $(LAYOUTS)
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/ebeseg.toml
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-ebeseg sweep: all sections on, input stepped from small signal through 6 dBm out
+ebeseg sweep: all sections on, input stepped from small signal through 6 dBm out, output-stage stress
 .include $ROOT/benches/lib/ebeseg_dut.spice
 
 * small signal to 20 ns, then full code and 1 to 8 dB above it, 6 ns a level
@@ -15,6 +15,8 @@ vp3 phi3_in 0 {vdd}
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) v(src_p) v(src_n) i(v.xdut.xsup.vpa)
++ v(xdut.rfout_p) v(xdut.rfout_n) v(xdut.xcore.xout.mid_p2) v(xdut.xcore.xout.mid_n5)
++ v(xdut.xcore.ga_p) v(xdut.xcore.ga_n) v(xdut.xcore.vcas) v(xdut.vssp)
 .tran 2p 68n 0 4p
 
 .control
@@ -22,8 +24,17 @@ run
 let out = v(load_p) - v(load_n)
 let vin = v(src_p) - v(src_n)
 let isup = i(v.xdut.xsup.vpa)
+* section A's unit on each side stands for its row: every unit of a side shares the drain and gate drive
+let rfout_p = v(xdut.rfout_p)
+let rfout_n = v(xdut.rfout_n)
+let mid_p = v(xdut.xcore.xout.mid_p2)
+let mid_n = v(xdut.xcore.xout.mid_n5)
+let gate_p = v(xdut.xcore.ga_p)
+let gate_n = v(xdut.xcore.ga_n)
+let vcas = v(xdut.xcore.vcas)
+let vssp = v(xdut.vssp)
 set wr_singlescale
 set wr_vecnames
-wrdata sweep.txt out vin isup
+wrdata sweep.txt out vin isup rfout_p rfout_n mid_p mid_n gate_p gate_n vcas vssp
 .endc
 .end

@@ -22,7 +22,7 @@ xcmfb vdd vss vref vbota park_a park_b park_c park_d
 * output stage and replica unit
 xout rfout_p rfout_n ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas irep vref vssp ebeseg_out
 
-* supply decoupling
-xdecap vdd vss ebeseg_decap
+* supply decoupling, and the output ground's damped return to the core ground
+xdecap vdd vss vssp ebeseg_decap
 
 .ends

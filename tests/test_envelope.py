@@ -272,7 +272,120 @@ def test_loop_reader(tmp_path, capsys):
     write_waves(tmp_path / "loop_a.txt", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"],
                 [freq, tv.real, tv.imag, ti.real, ti.imag])
     assert env.main(["loop", str(tmp_path), "--loops", "a"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     margin, unity = env.phase_margin(freq, loop)
     assert float(figures["phase_margin_deg"]) == pytest.approx(margin, abs=0.05)
     assert unity == pytest.approx(100e6 * math.sqrt(1 - (100e6 / 500e6) ** 2), rel=0.05)
+
+
+def test_final_value_sees_through_a_slow_tail():
+    # a 5 ns tail at the end of a 12 ns window: the last 2 ns alone would call it
+    # settled more than 2% short
+    time = np.arange(0, 12e-9, 1e-12)
+    tail = 1.0 - 0.2 * np.exp(-time / 5e-9)
+    final = env.final_value(time, tail, 12e-9, 0.01)
+    assert final == pytest.approx(1.0, abs=0.002)
+    assert env.window_mean(time, tail, 10e-9, 12e-9) < 0.98
+    settled = env.settle_time(time, tail, 0.0, 12e-9, 0.01)
+    # never within 1% inside the window: the whole window counts
+    assert settled == pytest.approx(12e-9, abs=0.01e-9)
+
+
+def test_final_value_of_a_settled_record():
+    time = np.arange(0, 12e-9, 1e-12)
+    flat = 0.5 + 0.3 * np.exp(-time / 0.3e-9)
+    assert env.final_value(time, flat, 12e-9, 0.005) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_final_value_refuses_a_moving_record():
+    time = np.arange(0, 12e-9, 1e-12)
+    for ramp in (0.5 + 0.05 * time / 1e-9, 0.5 + 0.02 * np.sin(2 * math.pi * time / 5e-9)):
+        with pytest.raises(env.WaveError):
+            env.final_value(time, ramp, 12e-9, 0.005)
+
+
+def test_settling_against_a_slow_tail_in_the_toggle_window():
+    # a fast step most of the way, then a 6 ns tail of 2% of the final value: settling to 1%
+    # ends on the tail
+    edge = 2e-9
+    time = np.arange(0, 14e-9, 1e-12)
+    after = np.maximum(time - edge, 0)
+    values = np.where(time < edge, 1.0, 0.5 + 0.5 * 0.02 * np.exp(-after / 6e-9) + 0.49 * np.exp(-after / 0.2e-9))
+    settled = env.settle_time(time, values, edge, 14e-9, 0.005)
+    expected = 6e-9 * math.log(0.01 / 0.005)
+    assert settled == pytest.approx(expected, abs=0.3e-9)
+
+
+def test_p1db_of_a_known_compression():
+    powers = [-15.0, 3.0, 5.0, 7.0, 9.0]
+    gains = [16.0, 15.8, 15.5, 14.9, 14.0]
+    # 0.5 dB down at 5 dBm and 1.1 dB down at 7 dBm
+    assert env.p1db(powers, gains) == pytest.approx(5 + 2 * 0.5 / 0.6, abs=0.01)
+    with pytest.raises(env.WaveError):
+        env.p1db(powers[:3], gains[:3])
+
+
+def stress_waves(swap=False):
+    time = np.arange(0, 2e-9, 1e-12)
+    swing = np.sin(2 * math.pi * F0 * time)
+    sides = {"p": (1.8 + 0.8 * swing, 0.6 + 0.1 * swing, 0.9 + 0.1 * swing),
+             "n": (1.8 - 0.7 * swing, 0.6 - 0.1 * swing, 0.9 - 0.1 * swing)}
+    if swap:
+        sides = {"p": sides["n"], "n": sides["p"]}
+    waves = {"time": time, "vcas": np.full_like(time, 1.8), "vssp": np.zeros_like(time)}
+    for side, (drain, mid, gate) in sides.items():
+        waves.update({f"rfout_{side}": drain, f"mid_{side}": mid, f"gate_{side}": gate})
+    return waves
+
+
+def test_stress_takes_the_worse_side_in_either_order():
+    for swap in (False, True):
+        worst = env.stress(stress_waves(swap), 0, 2e-9)
+        # drain peaks at 2.6 V while its source is at 0.7 V: 1.9 V across the cascode
+        assert worst["cas_vds"] == pytest.approx(1.9, abs=0.01)
+        assert worst["cas_vgd"] == pytest.approx(0.8, abs=0.01)
+        assert worst["cs_vds"] == pytest.approx(0.7, abs=0.01)
+        assert worst["cs_vgs"] == pytest.approx(1.0, abs=0.01)
+        assert worst["cas_vgs"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_stress_needs_every_node():
+    waves = stress_waves()
+    del waves["mid_n"]
+    with pytest.raises(env.WaveError):
+        env.stress(waves, 0, 2e-9)
+
+
+def ringing(kick, rate_per_ns, stop=6e-9):
+    time = np.arange(0, stop, 1e-12)
+    after = time - kick
+    return time, np.where(after >= 0, np.exp(rate_per_ns * after / 1e-9) * np.sin(2 * math.pi * 20e9 * after), 0.0)
+
+
+def test_kick_residue_and_growth_of_a_known_mode():
+    time, decaying = ringing(1e-9, -2.0)
+    # peak 2 to 3 ns after the kick against the first peak: exp(-2 * 2)
+    assert env.kick_response(time, decaying, 1e-9) == pytest.approx(math.exp(-4), rel=0.05)
+    assert env.growth_rate(time, decaying, 1e-9) == pytest.approx(-2.0, abs=0.1)
+    time, growing = ringing(1e-9, 0.5)
+    assert env.kick_response(time, growing, 1e-9) > 2
+    assert env.growth_rate(time, growing, 1e-9) == pytest.approx(0.5, abs=0.1)
+
+
+def test_kick_outside_the_record_fails():
+    time, decaying = ringing(1e-9, -2.0, stop=3e-9)
+    with pytest.raises(env.WaveError):
+        env.kick_response(time, decaying, 1e-9)
+    with pytest.raises(env.WaveError):
+        env.kick_response(time, np.zeros_like(time), 0.2e-9)
+
+
+def test_stability_reader_takes_the_worst_node(tmp_path, capsys):
+    time, slow = ringing(1e-9, -1.0, stop=8e-9)
+    _, fast = ringing(1e-9, -3.0, stop=8e-9)
+    for order in ((slow, fast), (fast, slow)):
+        path = tmp_path / "stability.txt"
+        write_waves(path, ["time", "vssp", "vcas"], [time, *order])
+        assert env.main(["stability", str(path), "--kicks", "1e-9", "--nodes", "vssp", "vcas"]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(figures["cm_residue"]) == pytest.approx(math.exp(-2), rel=0.05)

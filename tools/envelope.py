@@ -93,14 +93,33 @@ def window_mean(time, values, start, stop):
     return float(np.mean(values[mask]))
 
 
-def settle_time(time, values, edge, stop, band, final=None, final_window=2e-9):
+def final_value(time, values, stop, band, window=2e-9):
+    """Settled value at the end of a record, which a slow tail can't hide in.
+
+    Three windows before stop give means m1, m2, m3. A tail that still shrinks
+    geometrically from window to window is extrapolated to its limit. Otherwise
+    the record has settled at m3 where the last two windows agree within a
+    quarter of the band, and is still moving where they don't, so no final
+    value can be given.
+    """
+    m1, m2, m3 = (window_mean(time, values, stop - k * window, stop - (k - 1) * window)
+                  for k in (3, 2, 1))
+    ratio = (m3 - m2) / (m2 - m1) if m2 != m1 else math.inf
+    if 0 < ratio < 0.9:
+        return m3 + (m3 - m2) * ratio / (1 - ratio)
+    if abs(m3 - m2) <= band / 4:
+        return m3
+    raise WaveError(f"still moving at {stop:g} s: window means {m1:.6g}, {m2:.6g}, {m3:.6g}")
+
+
+def settle_time(time, values, edge, stop, band, final=None):
     """Time from edge until values stay within band of their final value.
 
-    The final value is the mean over the last final_window before stop.
-    A signal that never leaves the band settles in zero time.
+    The final value is taken by final_value unless given. A signal that never
+    leaves the band settles in zero time.
     """
     if final is None:
-        final = window_mean(time, values, stop - final_window, stop)
+        final = final_value(time, values, stop, band)
     mask = (time >= edge) & (time <= stop)
     if not np.any(mask):
         raise WaveError(f"no samples between {edge:g} and {stop:g} s")
@@ -226,10 +245,94 @@ def bench_sweep(args):
     gain_at = interpolate_at(powers, gains, args.target_dbm)
     print(f"small_signal_gain_db = {small:.3f}")
     print(f"gain_deviation_db = {abs(gain_at - small):.4f}")
+    print(f"expansion_db = {max(0.0, max(gains) - small):.4f}")
+    try:
+        print(f"p1db_dbm = {p1db(powers, gains):.3f}")
+    except WaveError as error:
+        print(f"p1db: {error}")
+    if args.stress:
+        worst = [stress(waves, *state_window(start, args.dwell, args.measure)) for start in args.starts]
+        largest = []
+        for name in worst[0]:
+            values = [w[name] for w in worst]
+            at_target = interpolate_at(powers, values, args.target_dbm)
+            largest += [at_target, values[args.full]]
+            print(f"stress {name}: {at_target:.4f} V at {args.target_dbm:g} dBm, "
+                  f"{values[args.full]:.4f} V at full code")
+        print(f"stress_v = {max(largest):.4f}")
     first, last = state_window(args.starts[args.full], args.dwell, args.measure)
     supply = window_mean(time, current, first, last)
     print(f"full_code_dbm = {powers[args.full]:.3f}")
     print(f"total_mw = {supply * args.vdd * 1e3:.3f}")
+
+
+def p1db(powers, gains):
+    """Output power where the gain has fallen 1 dB below its small-signal value."""
+    drop = [gains[0] - g for g in gains]
+    return interpolate_at(drop, powers, 1.0)
+
+
+STRESS_NODES = ("rfout", "mid", "gate", "vcas", "vssp")
+
+
+def stress(waves, start, stop):
+    """Largest terminal voltages of the output-stage devices of both sides in a window.
+
+    Each side names its drain, cascode source (mid) and cs gate as NODE_p and
+    NODE_n; vcas and vssp are shared. Gate-drain is taken as a magnitude,
+    because the cascode's drain swings above its gate.
+    """
+    time = column(waves, "time")
+    mask = (time >= start) & (time <= stop)
+    if not np.any(mask):
+        raise WaveError(f"no samples between {start:g} and {stop:g} s")
+    vssp = column(waves, "vssp")[mask]
+    vcas = column(waves, "vcas")[mask]
+    worst = dict.fromkeys(("cs_vds", "cs_vgs", "cs_vgd", "cas_vds", "cas_vgs", "cas_vgd"), -math.inf)
+    for side in "pn":
+        drain = column(waves, f"rfout_{side}")[mask]
+        mid = column(waves, f"mid_{side}")[mask]
+        gate = column(waves, f"gate_{side}")[mask]
+        found = {"cs_vds": mid - vssp, "cs_vgs": gate - vssp, "cs_vgd": np.abs(gate - mid),
+                 "cas_vds": drain - mid, "cas_vgs": vcas - mid, "cas_vgd": np.abs(vcas - drain)}
+        for name, values in found.items():
+            worst[name] = max(worst[name], float(np.max(values)))
+    return worst
+
+
+def kick_response(time, values, kick, early=0.5e-9, late=(2e-9, 3e-9)):
+    """Residue of a kicked response: its peak late after the kick over its first peak."""
+    first = np.abs(values[(time >= kick) & (time <= kick + early)])
+    tail = np.abs(values[(time >= kick + late[0]) & (time <= kick + late[1])])
+    if len(first) == 0 or len(tail) == 0:
+        raise WaveError(f"record does not cover {kick:g} to {kick + late[1]:g} s")
+    if np.max(first) <= 0:
+        raise WaveError(f"no response to the kick at {kick:g} s")
+    return float(np.max(tail) / np.max(first))
+
+
+def growth_rate(time, values, kick, span=2e-9, step=0.25e-9):
+    """Fitted growth of the peak amplitude after a kick, per ns (negative: decay)."""
+    starts = np.arange(kick + step, kick + span, step)
+    peaks = [np.max(np.abs(values[(time >= a) & (time < a + step)])) for a in starts]
+    if len(peaks) < 3 or min(peaks) <= 0:
+        raise WaveError(f"kick at {kick:g} s: response too short or zero")
+    slope = np.polyfit(starts * 1e9, np.log(peaks), 1)[0]
+    return float(slope)
+
+
+def bench_stability(args):
+    waves = read_waves(args.waves)
+    time = column(waves, "time")
+    residues = []
+    for kick in args.kicks:
+        for name in args.nodes:
+            values = column(waves, name)
+            residue = kick_response(time, values, kick)
+            rate = growth_rate(time, values, kick)
+            residues.append(residue)
+            print(f"kick {kick * 1e9:g} ns, {name}: residue {residue:.4g}, growth {rate:.3f} per ns")
+    print(f"cm_residue = {max(residues):.4g}")
 
 
 def bench_backoff(args):
@@ -265,7 +368,8 @@ def bench_toggle(args):
         stop = float(stop_time)
         edge = control_edge(time, column(waves, pin), float(near) - 1e-9, stop)
         before = window_mean(t_env, env, edge - 1.5e-9, edge - 0.5e-9)
-        final = window_mean(t_env, env, stop - 2e-9, stop)
+        settled = window_mean(t_env, env, stop - 2e-9, stop)
+        final = final_value(t_env, env, stop, 0.01 * settled)
         envelope_ns = settle_time(t_env, env, edge, stop, 0.01 * final, final=final) * 1e9
         band = 0.01 * window_mean(vref_time, vref, stop - 2e-9, stop)
         cm_ns = max(settle_time(t, cm, edge, stop, band) for t, cm in commons.values()) * 1e9
@@ -310,9 +414,8 @@ def bench_loop(args):
         tv = column(waves, "tv_re") + 1j * column(waves, "tv_im")
         ti = column(waves, "ti_re") + 1j * column(waves, "ti_im")
         margin, unity = phase_margin(freq, middlebrook(tv, ti))
-        figure = "phase_margin_deg" if name != "r" else "replica_phase_margin_deg"
-        print(f"{figure} = {margin:.2f}")
-        print(f"unity_{name}_mhz = {unity / 1e6:.1f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+        print(f"loop {name}: margin {margin:.2f} deg, unity gain {unity / 1e6:.1f} MHz")
 
 
 def main(argv=None):
@@ -335,7 +438,14 @@ def main(argv=None):
     p.add_argument("--full", type=int, required=True, help="index of the full-code level")
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.add_argument("--target-dbm", type=float, default=6.0)
+    p.add_argument("--stress", action="store_true", help="also print the output-stage device voltages")
     p.set_defaults(run=bench_sweep)
+
+    p = sub.add_parser("stability")
+    p.add_argument("waves")
+    p.add_argument("--kicks", **floats, required=True)
+    p.add_argument("--nodes", nargs="+", default=["vssp", "vcas", "drain_cm"])
+    p.set_defaults(run=bench_stability)
 
     p = sub.add_parser("backoff")
     p.add_argument("waves")

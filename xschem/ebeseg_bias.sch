@@ -20,14 +20,13 @@ T {kick} 2000 360 0 0 0.3 0.3 {}
 T {power-down} 2180 -120 0 0 0.4 0.4 {}
 T {replica node low, so vref falls to its level at wake} 3560 590 0 0 0.3 0.3 {}
 T {vtail, half ptat half ctat} 100 980 0 0 0.4 0.4 {}
-T {8.125 units each} 240 1240 0 0 0.3 0.3 {}
+T {9.35 units each} 240 1240 0 0 0.3 0.3 {}
 T {driver tail copy} 240 1550 0 0 0.3 0.3 {}
 T {20 pF holds vtail while tails switch} 560 1580 0 0 0.3 0.3 {}
 T {irep} 1000 980 0 0 0.4 0.4 {}
-T {6.25 units each} 1140 1240 0 0 0.3 0.3 {}
-T {vcas, two vgs drops} 1700 980 0 0 0.4 0.4 {}
-T {120 uA, vcas up in 40 ns} 1840 1230 0 0 0.3 0.3 {}
-T {low density for 1.4 V} 1940 1390 0 0 0.3 0.3 {}
+T {7.5 units each} 1140 1240 0 0 0.3 0.3 {}
+T {vcas, cascode gates at vdd} 1700 980 0 0 0.4 0.4 {}
+T {off in power-down} 1840 1230 0 0 0.3 0.3 {}
 T {2 pF} 2200 1560 0 0 0.3 0.3 {}
 T {vincm, driver replica} 2400 980 0 0 0.4 0.4 {}
 T {100 uA charges the input bias in 30 ns} 2400 1030 0 0 0.3 0.3 {}
@@ -187,22 +186,11 @@ N 1120 1300 1480 1300 {lab=irep}
 N 1820 1100 1820 1150 {lab=vdd}
 N 1820 1180 1900 1180 {lab=vdd}
 N 1900 1180 1900 1100 {lab=vdd}
-N 1820 1210 1820 1370 {lab=vcas}
-N 1820 1300 1740 1300 {lab=vcas}
-N 1740 1300 1740 1400 {lab=vcas}
-N 1740 1400 1780 1400 {lab=vcas}
-N 1820 1430 1820 1570 {lab=nk}
-N 1820 1500 1740 1500 {lab=nk}
-N 1740 1500 1740 1600 {lab=nk}
-N 1740 1600 1780 1600 {lab=nk}
-N 1820 1630 1820 1700 {lab=vssp}
-N 1820 1400 1920 1400 {lab=vssp}
-N 1820 1600 1920 1600 {lab=vssp}
-N 1920 1400 1920 1700 {lab=vssp}
+N 1820 1210 1820 1300 {lab=vcas}
 N 1820 1300 2260 1300 {lab=vcas}
 N 2160 1300 2160 1470 {lab=vcas}
 N 2160 1530 2160 1700 {lab=vssp}
-N 1820 1700 2260 1700 {lab=vssp}
+N 2160 1700 2260 1700 {lab=vssp}
 N 2520 1100 2520 1150 {lab=vdd}
 N 2520 1180 2600 1180 {lab=vdd}
 N 2600 1180 2600 1100 {lab=vdd}
@@ -238,7 +226,9 @@ N 3520 1300 3900 1300 {lab=det}
 N 3520 1490 3520 1900 {lab=vss}
 N 3900 1300 3900 1600 {lab=det}
 N 3900 1600 3940 1600 {lab=det}
-N 3980 1630 3980 1900 {lab=vss}
+N 3980 1630 3980 1730 {lab=dett}
+N 3980 1790 3980 1900 {lab=vss}
+N 3980 1760 4060 1760 {lab=vss}
 N 3980 1600 4060 1600 {lab=vss}
 N 4060 1600 4060 1900 {lab=vss}
 N 3980 1100 3980 1150 {lab=vdd}
@@ -651,30 +641,30 @@ spiceprefix=X
 C {lab_pin.sym} 3640 720 0 0 {name=l29 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 3680 650 0 1 {name=l30 sig_type=std_logic lab=irep}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MTB
-W=32.5
+W=37.4
 L=0.5
 nf=8
 mult=1
-ad=4.7125
-pd=34.82
-as=5.8906
-ps=43.525
-nrd=0.00892 nrs=0.00892
+ad=5.423
+pd=39.72
+as=6.779
+ps=49.65
+nrd=0.00775 nrs=0.00775
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 180 1180 0 0 {name=l31 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1180 0 0 {name=MTC
-W=32.5
+W=37.4
 L=0.5
 nf=8
 mult=1
-ad=4.7125
-pd=34.82
-as=5.8906
-ps=43.525
-nrd=0.00892 nrs=0.00892
+ad=5.423
+pd=39.72
+as=6.779
+ps=49.65
+nrd=0.00775 nrs=0.00775
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -696,78 +686,50 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1500 0 0 {name=CT[4:1] model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1180 0 0 {name=MRB
-W=25
+W=30
 L=0.5
 nf=6
 mult=1
-ad=3.625
-pd=26.74
-as=4.8333
-ps=35.6533
-nrd=0.0116 nrs=0.0116
+ad=4.35
+pd=31.74
+as=5.8
+ps=42.32
+nrd=0.00967 nrs=0.00967
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1080 1180 0 0 {name=l33 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1180 0 0 {name=MRC
-W=25
+W=30
 L=0.5
 nf=6
 mult=1
-ad=3.625
-pd=26.74
-as=4.8333
-ps=35.6533
-nrd=0.0116 nrs=0.0116
+ad=4.35
+pd=31.74
+as=5.8
+ps=42.32
+nrd=0.00967 nrs=0.00967
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1300 1180 0 0 {name=l34 sig_type=std_logic lab=vpc}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1180 0 0 {name=MKP
-W=26.8
-L=0.5
-nf=6
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1180 0 0 {name=MKS
+W=2
+L=0.15
+nf=1
 mult=1
-ad=3.886
-pd=28.54
-as=5.1813
-ps=38.0533
-nrd=0.01082 nrs=0.01082
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 1180 0 0 {name=l35 sig_type=std_logic lab=vpb}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=MK1
-W=20
-L=0.15
-nf=4
-mult=1
-ad=2.9
-pd=21.16
-as=4.35
-ps=31.74
-nrd=0.0145 nrs=0.0145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MK2
-W=20
-L=0.15
-nf=4
-mult=1
-ad=2.9
-pd=21.16
-as=4.35
-ps=31.74
-nrd=0.0145 nrs=0.0145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
+C {lab_pin.sym} 1780 1180 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 1500 0 0 {name=CK model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2260 1700 0 1 {name=l36 sig_type=std_logic lab=vssp}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1180 0 0 {name=MIP
@@ -889,6 +851,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 3960 1760 0 0 {name=MYT
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3940 1760 0 0 {name=l80 sig_type=std_logic lab=vtail}
+T {not ready until the tails are up} 3700 1820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3960 1180 0 0 {name=MYU
 W=0.42
 L=2
@@ -995,6 +973,5 @@ C {lab_wire.sym} 420 380 0 0 {name=l57 sig_type=std_logic lab=ns}
 C {lab_wire.sym} 820 160 0 0 {name=l58 sig_type=std_logic lab=nga}
 C {lab_wire.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=ngb}
 C {lab_wire.sym} 1120 380 0 0 {name=l60 sig_type=std_logic lab=nr}
-C {lab_wire.sym} 1820 1470 0 0 {name=l61 sig_type=std_logic lab=nk}
 C {lab_wire.sym} 2520 1490 0 0 {name=l62 sig_type=std_logic lab=nt}
 C {lab_wire.sym} 4520 1260 0 0 {name=l63 sig_type=std_logic lab=ry}

@@ -41,7 +41,6 @@ T {follower tail copies} 1540 795 0 0 0.25 0.25 {}
 T {follower inside the replica loop} 1540 1250 0 0 0.25 0.25 {}
 T {matched follower for parked gates} 2340 1250 0 0 0.25 0.25 {}
 T {10 pF to vdd takes the switch kick} 2740 1120 0 0 0.25 0.25 {}
-T {wire loads, removed once drawn} 3160 880 0 0 0.3 0.3 {}
 N -40 60 280 60 {lab=ga_n}
 N 280 60 280 130 {lab=ga_n}
 N -40 100 60 100 {lab=ga_p}
@@ -261,14 +260,6 @@ N 2620 1090 2900 1090 {lab=vpark_buf}
 N 2660 1030 2700 1030 {lab=vpark_buf}
 N 2700 1030 2700 1090 {lab=vpark_buf}
 N 2800 990 2800 1090 {lab=vpark_buf}
-N 3300 940 3300 970 {lab=vref}
-N 3500 940 3500 970 {lab=vpark}
-N 3700 940 3700 970 {lab=vpark_ota}
-N 3900 940 3900 970 {lab=vpark_buf}
-N 4100 940 4100 970 {lab=ig_a}
-N 4300 940 4300 970 {lab=ig_b}
-N 4500 940 4500 970 {lab=ig_c}
-N 4700 940 4700 970 {lab=ig_d}
 N 640 540 640 560 {lab=vss}
 N 1020 430 1020 450 {lab=vdd}
 N 1020 610 1020 630 {lab=vss}
@@ -283,14 +274,6 @@ N 5820 430 5820 450 {lab=vdd}
 N 5820 610 5820 630 {lab=vss}
 N 640 1340 640 1360 {lab=vss}
 N 1220 1160 1220 1180 {lab=vss}
-N 3300 1030 3300 1050 {lab=vss}
-N 3500 1030 3500 1050 {lab=vss}
-N 3700 1030 3700 1050 {lab=vss}
-N 3900 1030 3900 1050 {lab=vss}
-N 4100 1030 4100 1050 {lab=vss}
-N 4300 1030 4300 1050 {lab=vss}
-N 4500 1030 4500 1050 {lab=vss}
-N 4700 1030 4700 1050 {lab=vss}
 C {iopin.sym} -400 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 180 0 0 {name=p3 lab=vref}
@@ -657,27 +640,3 @@ C {lab_wire.sym} 2440 1100 0 0 {name=l83 lab=buf_mirror_b}
 C {lab_wire.sym} 2470 1220 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 960 2 1 {name=CRES model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 1090 0 1 {name=l85 lab=vpark_buf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 1000 0 0 {name=Cw_vref model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 940 0 0 {name=l86 lab=vref}
-C {lab_pin.sym} 3300 1050 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 1000 0 0 {name=Cw_vpark model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3500 940 0 0 {name=l88 lab=vpark}
-C {lab_pin.sym} 3500 1050 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 1000 0 0 {name=Cw_vpark_ota model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3700 940 0 0 {name=l90 lab=vpark_ota}
-C {lab_pin.sym} 3700 1050 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1000 0 0 {name=Cw_vpark_buf model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3900 940 0 0 {name=l92 lab=vpark_buf}
-C {lab_pin.sym} 3900 1050 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 1000 0 0 {name=Cw_ig_a model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4100 940 0 0 {name=l94 lab=ig_a}
-C {lab_pin.sym} 4100 1050 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1000 0 0 {name=Cw_ig_b model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4300 940 0 0 {name=l96 lab=ig_b}
-C {lab_pin.sym} 4300 1050 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 1000 0 0 {name=Cw_ig_c model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4500 940 0 0 {name=l98 lab=ig_c}
-C {lab_pin.sym} 4500 1050 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 1000 0 0 {name=Cw_ig_d model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 4700 940 0 0 {name=l100 lab=ig_d}
-C {lab_pin.sym} 4700 1050 0 0 {name=l101 sig_type=std_logic lab=vss}

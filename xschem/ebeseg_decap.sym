@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 40 {}
+B 4 -100 -20 100 60 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.25 0.25 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
@@ -16,3 +16,6 @@ T {vdd} -95 -6 0 0 0.2 0.2 {}
 B 5 -142.5 17.5 -137.5 22.5 {name=vss dir=inout}
 L 7 -140 20 -100 20 {}
 T {vss} -95 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=vssp dir=inout}
+L 7 -140 40 -100 40 {}
+T {vssp} -95 34 0 0 0.2 0.2 {}

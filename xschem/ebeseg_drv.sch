@@ -65,55 +65,6 @@ N -320 -130 -360 -130 {lab=vss}
 C {lab_pin.sym} -360 -130 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {1.2 pF coupling} -740 -320 0 0 0.3 0.3 {}
 T {10k input bias} -250 -530 0 0 0.3 0.3 {}
-T {wire loads, removed once drawn} -1150 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 400 0 0 {name=CW_GA_P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 370 0 0 {name=l6 sig_type=std_logic lab=ga_p}
-C {lab_pin.sym} -1100 430 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 400 0 0 {name=CW_GA_N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -950 370 0 0 {name=l8 sig_type=std_logic lab=ga_n}
-C {lab_pin.sym} -950 430 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 400 0 0 {name=CW_GB_P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 370 0 0 {name=l10 sig_type=std_logic lab=gb_p}
-C {lab_pin.sym} -800 430 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -650 400 0 0 {name=CW_GB_N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -650 370 0 0 {name=l12 sig_type=std_logic lab=gb_n}
-C {lab_pin.sym} -650 430 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 400 0 0 {name=CW_GC_P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 370 0 0 {name=l14 sig_type=std_logic lab=gc_p}
-C {lab_pin.sym} -500 430 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -350 400 0 0 {name=CW_GC_N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -350 370 0 0 {name=l16 sig_type=std_logic lab=gc_n}
-C {lab_pin.sym} -350 430 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 400 0 0 {name=CW_GD_P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 370 0 0 {name=l18 sig_type=std_logic lab=gd_p}
-C {lab_pin.sym} -200 430 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -50 400 0 0 {name=CW_GD_N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -50 370 0 0 {name=l20 sig_type=std_logic lab=gd_n}
-C {lab_pin.sym} -50 430 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 560 0 0 {name=CW_CM_A model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 530 0 0 {name=l22 sig_type=std_logic lab=cm_a}
-C {lab_pin.sym} -1100 590 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -950 560 0 0 {name=CW_CM_B model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -950 530 0 0 {name=l24 sig_type=std_logic lab=cm_b}
-C {lab_pin.sym} -950 590 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 560 0 0 {name=CW_CM_C model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 530 0 0 {name=l26 sig_type=std_logic lab=cm_c}
-C {lab_pin.sym} -800 590 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -650 560 0 0 {name=CW_CM_D model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -650 530 0 0 {name=l28 sig_type=std_logic lab=cm_d}
-C {lab_pin.sym} -650 590 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 560 0 0 {name=CW_VTAIL model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 530 0 0 {name=l30 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} -500 590 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -350 560 0 0 {name=CW_VINCM model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -350 530 0 0 {name=l32 sig_type=std_logic lab=vincm}
-C {lab_pin.sym} -350 590 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 560 0 0 {name=CW_IN_P model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 530 0 0 {name=l34 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} -200 590 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -50 560 0 0 {name=CW_IN_N model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -50 530 0 0 {name=l36 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} -50 590 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {section a, 1 unit} 850 -740 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -560 0 0 {name=MSW_A
 W=24
@@ -181,17 +132,17 @@ N 850 -350 850 -310 {lab=cm_a}
 N 1150 -350 1150 -310 {lab=cm_a}
 C {sky130_fd_pr/res_high_po.sym} 850 -280 0 0 {name=RLOAD_A_P
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 N 830 -280 790 -280 {lab=vss}
 C {lab_pin.sym} 790 -280 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {700 ohm load} 570 -300 0 0 0.3 0.3 {}
+T {805 ohm load} 570 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1150 -280 0 0 {name=RLOAD_A_N
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -446,7 +397,7 @@ N 1950 -350 1950 -310 {lab=cm_b}
 N 2250 -350 2250 -310 {lab=cm_b}
 C {sky130_fd_pr/res_high_po.sym} 1950 -280 0 0 {name=RLOAD_B_P
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -455,7 +406,7 @@ N 1930 -280 1890 -280 {lab=vss}
 C {lab_pin.sym} 1890 -280 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2250 -280 0 0 {name=RLOAD_B_N
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -707,7 +658,7 @@ N 3050 -350 3050 -310 {lab=cm_c}
 N 3350 -350 3350 -310 {lab=cm_c}
 C {sky130_fd_pr/res_high_po.sym} 3050 -280 0 0 {name=RLOAD_C_P[1:0]
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -716,7 +667,7 @@ N 3030 -280 2990 -280 {lab=vss}
 C {lab_pin.sym} 2990 -280 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3350 -280 0 0 {name=RLOAD_C_N[1:0]
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -968,7 +919,7 @@ N 4150 -350 4150 -310 {lab=cm_d}
 N 4450 -350 4450 -310 {lab=cm_d}
 C {sky130_fd_pr/res_high_po.sym} 4150 -280 0 0 {name=RLOAD_D_P[3:0]
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -977,7 +928,7 @@ N 4130 -280 4090 -280 {lab=vss}
 C {lab_pin.sym} 4090 -280 0 0 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 4450 -280 0 0 {name=RLOAD_D_N[3:0]
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1260,7 +1211,7 @@ C {lab_wire.sym} 5320 -130 0 0 {name=l210 sig_type=std_logic lab=cm_r}
 N 5250 -130 5250 -110 {lab=cm_r}
 C {sky130_fd_pr/res_high_po.sym} 5250 -80 0 0 {name=RLOAD_R_P0
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1270,7 +1221,7 @@ C {lab_pin.sym} 5190 -80 0 0 {name=l211 sig_type=std_logic lab=vss}
 N 5250 -50 5250 -30 {}
 C {sky130_fd_pr/res_high_po.sym} 5250 0 0 0 {name=RLOAD_R_P1
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1280,7 +1231,7 @@ C {lab_pin.sym} 5190 0 0 0 {name=l212 sig_type=std_logic lab=vss}
 N 5250 30 5250 50 {}
 C {sky130_fd_pr/res_high_po.sym} 5250 80 0 0 {name=RLOAD_R_P2
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1290,7 +1241,7 @@ C {lab_pin.sym} 5190 80 0 0 {name=l213 sig_type=std_logic lab=vss}
 N 5250 110 5250 130 {}
 C {sky130_fd_pr/res_high_po.sym} 5250 160 0 0 {name=RLOAD_R_P3
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1305,7 +1256,7 @@ C {lab_pin.sym} 5130 220 0 0 {name=l215 sig_type=std_logic lab=gr_p}
 N 5550 -130 5550 -110 {lab=cm_r}
 C {sky130_fd_pr/res_high_po.sym} 5550 -80 0 0 {name=RLOAD_R_N0
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1315,7 +1266,7 @@ C {lab_pin.sym} 5490 -80 0 0 {name=l216 sig_type=std_logic lab=vss}
 N 5550 -50 5550 -30 {}
 C {sky130_fd_pr/res_high_po.sym} 5550 0 0 0 {name=RLOAD_R_N1
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1325,7 +1276,7 @@ C {lab_pin.sym} 5490 0 0 0 {name=l217 sig_type=std_logic lab=vss}
 N 5550 30 5550 50 {}
 C {sky130_fd_pr/res_high_po.sym} 5550 80 0 0 {name=RLOAD_R_N2
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1335,7 +1286,7 @@ C {lab_pin.sym} 5490 80 0 0 {name=l218 sig_type=std_logic lab=vss}
 N 5550 110 5550 130 {}
 C {sky130_fd_pr/res_high_po.sym} 5550 160 0 0 {name=RLOAD_R_N3
 W=2
-L=3.0714
+L=3.5321
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -13,8 +13,6 @@ T {irep into the cascode drain} 2400 -160 0 0 0.3 0.3 {}
 T {vref filter, 20k and 1p} 2940 70 0 0 0.3 0.3 {}
 T {sets the cs gate dc} 2940 100 0 0 0.3 0.3 {}
 T {n row, drawn order d c b d d a c d} -340 310 0 0 0.3 0.3 {}
-T {wire loads, removed once drawn} -340 770 0 0 0.3 0.3 {}
-T {drain bus 30f, gates 10f to 20f by span} -340 800 0 0 0.3 0.3 {}
 N 20 -80 1700 -80 {lab=rfout_p}
 N -340 180 2800 180 {lab=vssp}
 N -200 30 -200 90 {lab=vssp}
@@ -168,18 +166,6 @@ N 1780 540 1880 540 {lab=vssp}
 N 1740 480 1720 480 {lab=vssp}
 N 1720 480 1720 660 {lab=vssp}
 N 1720 600 1740 600 {lab=vssp}
-N -60 960 2000 960 {lab=vssp}
-N 0 930 0 960 {lab=vssp}
-N 200 930 200 960 {lab=vssp}
-N 400 930 400 960 {lab=vssp}
-N 600 930 600 960 {lab=vssp}
-N 800 930 800 960 {lab=vssp}
-N 1000 930 1000 960 {lab=vssp}
-N 1200 930 1200 960 {lab=vssp}
-N 1400 930 1400 960 {lab=vssp}
-N 1600 930 1600 960 {lab=vssp}
-N 1800 930 1800 960 {lab=vssp}
-N 2000 930 2000 960 {lab=vssp}
 C {ipin.sym} -600 -40 0 0 {name=p3 lab=ga_p}
 C {ipin.sym} -600 0 0 0 {name=p5 lab=gb_p}
 C {ipin.sym} -600 40 0 0 {name=p7 lab=gc_p}
@@ -825,29 +811,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Cw_rfout_p model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l36 sig_type=std_logic lab=rfout_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=Cw_rfout_n model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l37 sig_type=std_logic lab=rfout_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=Cw_vcas model=cap_mim_m3_1 W=3.7 L=3.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l38 sig_type=std_logic lab=vcas}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=Cw_gd_p model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l39 sig_type=std_logic lab=gd_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=Cw_gd_n model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l40 sig_type=std_logic lab=gd_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 900 0 0 {name=Cw_gc_p model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l41 sig_type=std_logic lab=gc_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=Cw_gc_n model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l42 sig_type=std_logic lab=gc_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=Cw_ga_p model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 870 0 0 {name=l43 sig_type=std_logic lab=ga_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=Cw_ga_n model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 0 {name=l44 sig_type=std_logic lab=ga_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=Cw_gb_p model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 870 0 0 {name=l45 sig_type=std_logic lab=gb_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=Cw_gb_n model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l46 sig_type=std_logic lab=gb_n}
-C {lab_pin.sym} -60 960 0 0 {name=l47 sig_type=std_logic lab=vssp}
 C {lab_wire.sym} 20 60 0 0 {name=l48 sig_type=std_logic lab=mid_p0}
 C {lab_wire.sym} 240 60 0 0 {name=l49 sig_type=std_logic lab=mid_p1}
 C {lab_wire.sym} 460 60 0 0 {name=l50 sig_type=std_logic lab=mid_p2}

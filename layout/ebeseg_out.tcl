@@ -1,0 +1,340 @@
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag] { file delete $old }
+drc off
+snap internal
+load ebeseg_out -silent
+
+# drawing helpers in um
+proc um {value} { return [expr {round($value * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad metal2 $x $y 0.19; pad metal3 $x $y 0.17; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad metal3 $x $y 0.25; pad metal4 $x $y 0.25; pad via3 $x $y 0.16 }
+
+# cut arrays over an area, both metals around them
+proc cuts {cut x1 y1 x2 y2} {
+    set metals {via1 {metal1 metal2 0.06} via2 {metal2 metal3 0.06} via3 {metal3 metal4 0.07} via4 {metal4 metal5 0.32}}
+    lassign [dict get $metals $cut] low high margin
+    rect $low [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $high [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# kit device centred at x y, flipped top to bottom or turned a quarter on request
+proc device {name model x y orient args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$args
+    select cell $name
+    if {$orient eq "flip"} { upsidedown } elseif {$orient eq "turn"} { rotate 90 }
+    set bounds [select bbox]
+    set dx [expr {[um $x] - ([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
+    set dy [expr {[um $y] - ([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+proc pin {name layer x y {half 0.15}} {
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    label $name c $layer
+    port make
+}
+
+# rows mirror about the centre line, u counts away from it
+set centre 16.0
+proc at {side u} {
+    global centre
+    return [expr {$side eq "p" ? $centre + $u : $centre - $u}]
+}
+proc urect {layer side x1 u1 x2 u2} { rect $layer $x1 [at $side $u1] $x2 [at $side $u2] }
+
+# columns as in the driver above, replica column in the middle
+set pitch 10.5
+set margin 4.0
+set replica_width 21.0
+set width [expr {2 * $margin + 8 * $pitch + $replica_width}]
+set xr [expr {$width / 2.0}]
+set columns {}
+for {set i 0} {$i < 8} {incr i} {
+    lappend columns [expr {$margin + $pitch / 2.0 + $i * $pitch + ($i >= 4 ? $replica_width : 0)}]
+}
+set p_order {d c a d d b c d}
+set n_order {d c b d d a c d}
+
+# bands, distances from the centre line
+set u_cs 1.0
+set u_ca 5.4
+set u_vcas {9.55 10.05}
+set u_drain {11.6 15.6}
+set u_drain_m2 {11.6 14.6}
+set u_buses {gd_p 16.65 gd_n 17.5 gc_p 18.35 gc_n 19.2}
+set u_top 19.85
+set u_band 0.6
+set u_mesh 5.0
+set u_metal5 11.0
+set x_irep 43.35
+set x_vref 44.1
+set x_strap {2.0 110.5}
+set left 0.3
+set right [expr {$width - 0.3}]
+
+# the filter cap sits a little right of centre, to keep its metal3 spacing from the channel lines
+set cap_x [expr {$xr + 0.34}]
+set plate_left [expr {$cap_x - 11.2}]
+set plate_right [expr {$plate_left + 23.86}]
+
+# gate lines, p line left of the column centre and n line right of it
+set lines {}
+foreach x0 $columns p $p_order n $n_order {
+    lappend lines [expr {$x0 - 1.4}] p g${p}_p [expr {$x0 + 1.4}] n g${n}_n
+}
+
+# m3 pieces along a band, broken at the gate lines that cross it and at the replica channel
+proc islands {x1 x2 breaks} {
+    set pieces {}
+    set start $x1
+    foreach {low high} [lsort -real -stride 2 -index 0 $breaks] {
+        if {$low - $start > 0.6} { lappend pieces $start $low }
+        set start [expr {max($start, $high)}]
+    }
+    if {$x2 - $start > 0.6} { lappend pieces $start $x2 }
+    return $pieces
+}
+set line_breaks {}
+foreach {x side net} $lines { lappend line_breaks [expr {$x - 0.6}] [expr {$x + 0.6}] }
+set channel_break [list [expr {$x_irep - 0.6}] [expr {$x_vref + 0.6}]]
+set cap_break [list [expr {$plate_left - 1.3}] [expr {$plate_right + 1.3}]]
+
+# substrate ties and vssp on the centre line
+rect psubdiff $left [expr {$centre - 0.25}] $right [expr {$centre + 0.25}]
+rect psubdiffcont [expr {$left + 0.2}] [expr {$centre - 0.085}] [expr {$right - 0.2}] [expr {$centre + 0.085}]
+rect locali [expr {$left + 0.12}] [expr {$centre - 0.17}] [expr {$right - 0.12}] [expr {$centre + 0.17}]
+rect viali [expr {$left + 0.3}] [expr {$centre - 0.085}] [expr {$right - 0.3}] [expr {$centre + 0.085}]
+rect metal1 [expr {$left + 0.1}] [expr {$centre - $u_band + 0.04}] [expr {$right - 0.1}] [expr {$centre + $u_band - 0.04}]
+cuts via1 [expr {$left + 0.4}] [expr {$centre - $u_band + 0.1}] [expr {$right - 0.4}] [expr {$centre + $u_band - 0.1}]
+
+# vssp mesh, m3 only between the n lines, no cuts under the filter cap
+set band_breaks [list [expr {[lindex $x_strap 0] - 0.55}] [expr {[lindex $x_strap 0] + 0.55}] \
+    [expr {[lindex $x_strap 1] - 0.55}] [expr {[lindex $x_strap 1] + 0.55}] \
+    [expr {$x_irep - 0.45}] $plate_left]
+foreach {x side net} $lines {
+    if {$side eq "n"} { lappend band_breaks [expr {$x - 0.45}] [expr {$x + 0.45}] }
+}
+foreach {x1 x2} [islands $left $right $band_breaks] {
+    rect metal3 $x1 [expr {$centre - $u_band}] $x2 [expr {$centre + $u_band}]
+    set a [expr {$x1 + 0.15}]
+    set b [expr {$x2 - 0.15}]
+    if {$b < $plate_left - 0.3 || $a > $plate_right + 0.3} {
+        cuts via2 $a [expr {$centre - $u_band + 0.15}] $b [expr {$centre + $u_band - 0.15}]
+        cuts via3 $a [expr {$centre - $u_band + 0.15}] $b [expr {$centre + $u_band - 0.15}]
+    } elseif {$x2 > $plate_right} {
+        cuts via2 [expr {$plate_right + 0.4}] [expr {$centre - $u_band + 0.15}] $b [expr {$centre + $u_band - 0.15}]
+        cuts via3 [expr {$plate_right + 0.4}] [expr {$centre - $u_band + 0.15}] $b [expr {$centre + $u_band - 0.15}]
+    }
+}
+
+# metal4 over both rows, narrowed beside the cap, metal5 over everything but the drain buses
+set u_rows [expr {[lindex $u_vcas 1] + 0.45}]
+rect metal4 $left [expr {$centre - $u_rows}] [expr {$x_irep - 0.35}] [expr {$centre + $u_rows}]
+rect metal4 $left [expr {$centre - $u_mesh}] [expr {$plate_left - 0.1}] [expr {$centre + $u_mesh}]
+rect metal4 [expr {$plate_right - 0.5}] [expr {$centre - $u_rows}] $right [expr {$centre + $u_rows}]
+rect metal5 $left [expr {$centre - $u_metal5}] $right [expr {$centre + $u_metal5}]
+cuts via4 [expr {$left + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$x_irep - 0.75}] [expr {$centre + $u_rows - 0.4}]
+cuts via4 [expr {$plate_right + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$right - 0.4}] [expr {$centre + $u_rows - 0.4}]
+
+# drain buses, the same breaks on both sides
+foreach side {p n} {
+    lassign $u_drain low high
+    lassign $u_drain_m2 low2 high2
+    urect metal2 $side $left $low2 $right $high2
+    urect metal4 $side $left $low $right $high
+    foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break]] {
+        urect metal3 $side $x1 $low $x2 $high
+        set a [expr {$x1 + 0.15}]
+        set b [expr {$x2 - 0.15}]
+        urect via2 $side $a [expr {$low + 0.15}] $b [expr {$high2 - 0.15}]
+        urect via3 $side $a [expr {$low + 0.15}] $b [expr {$high - 0.15}]
+    }
+}
+
+# cascode gate lines, joined by straps at both ends
+foreach side {p n} {
+    lassign $u_vcas low high
+    urect metal1 $side [expr {[lindex $x_strap 0] - 0.3}] $low [expr {[lindex $x_strap 1] + 0.3}] $high
+    foreach x $x_strap {
+        set y [at $side [expr {($low + $high) / 2.0}]]
+        via1 $x $y
+        via2 $x $y
+    }
+}
+foreach x $x_strap {
+    rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p [lindex $u_vcas 1]]
+}
+
+# common-source device under its cascode, coordinates from each device's lower left corner
+proc unit {x0 side index gate_x} {
+    global u_cs u_ca u_vcas u_drain
+    set orient [expr {$side eq "p" ? "none" : "flip"}]
+    set tag [string toupper $side]
+    device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
+    device CS$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_cs + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
+    set x [expr {$x0 - 2.065}]
+
+    # the generator contacts alternate fingers at alternate ends, so a poly bar joins them
+    urect poly $side [expr {$x + 0.22}] $u_cs [expr {$x + 3.91}] [expr {$u_cs + 0.36}]
+    urect metal1 $side [expr {$x + 0.24}] [expr {$u_cs + 0.05}] [expr {$x + 3.41}] [expr {$u_cs + 0.28}]
+    urect poly $side [expr {$x + 0.22}] [expr {$u_ca + 3.65}] [expr {$x + 3.91}] [expr {$u_ca + 4.01}]
+    urect metal1 $side [expr {$x + 0.72}] [expr {$u_ca + 3.73}] [expr {$x + 3.89}] [lindex $u_vcas 1]
+
+    # idle gate contacts between the devices, grown to the minimum metal1 area
+    for {set j 0} {$j < 8} {incr j} {
+        set xj [expr {$x + 0.385 + 0.48 * $j}]
+        if {$j % 2} {
+            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_cs + 3.73}] [expr {$xj + 0.145}] [expr {$u_cs + 4.05}]
+        } else {
+            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_ca - 0.04}] [expr {$xj + 0.145}] [expr {$u_ca + 0.28}]
+        }
+    }
+
+    # gate drop under a drain finger, between two source straps
+    set y [at $side [expr {$u_cs + 0.1}]]
+    via1 $gate_x $y
+    via2 $gate_x $y
+
+    for {set k 0} {$k <= 8} {incr k} {
+        set xk [expr {$x + 0.145 + 0.48 * $k}]
+        if {$k % 2 == 0} {
+            set cs_rows [list [expr {$u_cs + 0.6}] [expr {$u_cs + 1.5}]]
+            set ca_rows [list [expr {$u_ca + 0.6}] [expr {$u_ca + 1.5}]]
+            urect metal2 $side [expr {$xk - 0.13}] 0.3 [expr {$xk + 0.13}] [lindex $cs_rows 0]
+        } else {
+            set cs_rows [list [expr {$u_cs + 2.4}] [expr {$u_cs + 3.4}]]
+            set ca_rows [list [expr {$u_ca + 2.4}] [expr {$u_ca + 3.4}]]
+        }
+        foreach rows [list $cs_rows $ca_rows] {
+            lassign $rows low high
+            urect metal1 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
+            urect metal2 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
+            urect via1 $side [expr {$xk - 0.13}] $low [expr {$xk + 0.13}] $high
+        }
+    }
+
+    # sources strapped and stacked straight up to the metal4 mesh, clear of both gate lines
+    urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 0.57}] [expr {$x + 4.15}] [expr {$u_cs + 1.53}]
+    urect metal3 $side [expr {$x0 - 0.95}] [expr {$u_cs + 0.5}] [expr {$x0 + 0.95}] [expr {$u_cs + 1.6}]
+    urect via2 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
+    urect via3 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
+
+    # mid node plate, then the drain plate up into the bus
+    urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
+    urect metal2 $side [expr {$x + 0.445}] [expr {$u_ca + 2.37}] [expr {$x + 3.685}] [expr {[lindex $u_drain 0] + 0.3}]
+}
+
+# one-finger dummy, every terminal on vssp
+proc dummy {name x side u} {
+    set orient [expr {$side eq "p" ? "none" : "flip"}]
+    device $name sky130_fd_pr__nfet_01v8 $x [at $side [expr {$u + 2.005}]] $orient w 3.125 l 0.15 nf 1 guard 0
+    urect metal1 $side [expr {$x - 0.335}] [expr {$u + 0.05}] [expr {$x + 0.335}] [expr {$u + 3.96}]
+    via1 $x [at $side [expr {$u + 2.0}]]
+}
+
+foreach side {p n} order [list $p_order $n_order] {
+    for {set i 0} {$i < 8} {incr i} {
+        set x0 [lindex $columns $i]
+        set gate_x [expr {$side eq "p" ? $x0 - 1.44 : $x0 + 1.44}]
+        unit $x0 $side $i $gate_x
+    }
+    set tag [string toupper $side]
+    foreach x [list [expr {[lindex $columns 0] - 2.75}] [expr {[lindex $columns 7] + 2.75}]] names [list {0 1} {2 3}] {
+        dummy DUM$tag[lindex $names 0] $x $side $u_ca
+        dummy DUM$tag[lindex $names 1] $x $side $u_cs
+        urect metal2 $side [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$u_ca + 2.16}]
+    }
+}
+
+# gate lines from the top edge down to their drops, joined by the section buses
+set top [at p $u_top]
+foreach {x side net} $lines {
+    set drop [expr {$side eq "p" ? $x - 0.04 : $x + 0.04}]
+    set y [at $side [expr {$u_cs + 0.1}]]
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+    rect metal3 [expr {min($x, $drop) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $drop) + 0.15}] [expr {$y + 0.15}]
+    pin $net metal3 $x [expr {$top - 0.15}]
+}
+foreach {net u} $u_buses {
+    set taps {}
+    foreach {x side name} $lines { if {$name eq $net} { lappend taps $x } }
+    set taps [lsort -real $taps]
+    urect metal2 p [expr {[lindex $taps 0] - 0.3}] [expr {$u - 0.25}] [expr {[lindex $taps end] + 0.3}] [expr {$u + 0.25}]
+    foreach x $taps { via2 $x [at p $u] }
+}
+
+# replica unit at the centre, under the filter cap
+set xl [expr {$xr - 0.365}]
+device CSR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_cs + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
+device CAR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_ca + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
+
+# source down to the centre band
+urect metal1 p [expr {$xl - 0.015}] [expr {$u_cs + 0.57}] [expr {$xl + 0.305}] [expr {$u_cs + 1.53}]
+urect metal2 p [expr {$xl - 0.015}] [expr {$u_cs + 0.57}] [expr {$xl + 0.305}] [expr {$u_cs + 1.53}]
+urect via1 p [expr {$xl + 0.015}] [expr {$u_cs + 0.6}] [expr {$xl + 0.275}] [expr {$u_cs + 1.5}]
+urect metal2 p [expr {$xl + 0.015}] 0.3 [expr {$xl + 0.275}] [expr {$u_cs + 0.6}]
+
+# mid node on the right, irep on the left around the cascode's idle gate contact
+urect metal1 p [expr {$xl + 0.66}] [expr {$u_cs + 3.0}] [expr {$xl + 0.96}] [expr {$u_ca + 1.0}]
+urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl - 0.1}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl + 0.51}] [expr {$u_cs + 3.96}]
+urect metal1 p [expr {$xl - 0.4}] [expr {$u_ca + 0.44}] [expr {$xl + 0.26}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca + 3.73}] [expr {$xl + 0.51}] [lindex $u_vcas 1]
+urect metal1 p [expr {$xl + 0.22}] [expr {$u_cs - 0.04}] [expr {$xl + 0.51}] [expr {$u_cs + 0.28}]
+urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca - 0.04}] [expr {$xl + 0.51}] [expr {$u_ca + 0.28}]
+
+# irep out to the channel left of the cap
+set y_irep [at p 5.3]
+via1 [expr {$xl - 0.25}] $y_irep
+rect metal2 $x_irep [expr {$y_irep - 0.15}] [expr {$xl - 0.25}] [expr {$y_irep + 0.15}]
+via2 $x_irep $y_irep
+
+# filter resistor in two series halves across the column, filter cap over everything
+foreach name {RREF0 RREF1} u {3.0 6.5} {
+    device $name sky130_fd_pr__res_high_po_0p69 $xr [at n $u] turn w 0.69 l 20.5 guard 0
+}
+set y_a [at n 3.0]
+set y_b [at n 6.5]
+rect metal1 [expr {$xr + 11.0}] $y_a [expr {$xr + 11.8}] $y_b
+rect metal1 [expr {$x_irep - 0.16}] [expr {$y_a - 0.16}] [expr {$xr - 11.5}] [expr {$y_a + 0.16}]
+via1 $x_irep $y_a
+via2 $x_irep $y_a
+via1 $x_vref $y_b
+via2 $x_vref $y_b
+via3 $x_vref $y_b
+rect metal4 [expr {$x_vref - 0.25}] [expr {$y_b - 0.25}] [expr {$plate_left + 1.0}] [expr {$y_b + 0.25}]
+device CREF sky130_fd_pr__cap_mim_m3_1 [expr {$plate_left + 11.93}] $centre none w 22 l 22
+rect metal3 [expr {$x_irep - 0.15}] 0 [expr {$x_irep + 0.15}] $y_irep
+rect metal3 [expr {$x_vref - 0.15}] 0 [expr {$x_vref + 0.15}] $y_b
+
+# ports; vssp gets a single label, because the extraction makes its port at one label only,
+# and at the centre of the metal5 band it sees both halves of the mesh alike
+pin irep metal3 $x_irep 0.15
+pin vref metal3 $x_vref 0.15
+foreach x $x_strap { pin vcas metal3 $x $centre }
+pin vssp metal5 $xr $centre 0.5
+foreach x [list [expr {$left + 1.0}] [expr {$right - 1.0}]] {
+    pin rfout_p metal4 $x [at p 13.6] 0.5
+    pin rfout_n metal4 $x [at n 13.6] 0.5
+}
+
+select top cell
+gds write ebeseg_out.gds
+quit -noprompt
