@@ -7,16 +7,16 @@ bsp src_p 0 v = 0.5*vin_fs*sin(2*pi*f0*time)
 bsn src_n 0 v = -v(src_p)
 
 * power-down from its own operating point, released at 2 ns in S1
-* B, C, D on at successive 6.25 ns samples from 122 ns, 120 ns after the wake
-* single toggles every 12 ns from S8 at 150 ns, all off to S1 at 222 ns
-* B, C, D again at successive samples from S1 at rest, from 234 ns
+* B, C, D on at successive 6.25 ns samples from 202 ns, once the wake's 200 ns have passed
+* single toggles every 12 ns from S8 at 230 ns, all off to S1 at 302 ns
+* B, C, D again at successive samples from S1 at rest, from 314 ns
 vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vp1 phi1_in 0 pwl(0 0 122n 0 122.1n {vdd} 198n {vdd} 198.1n 0 210n 0 210.1n {vdd}
-+ 222n {vdd} 222.1n 0 234n 0 234.1n {vdd})
-vp2 phi2_in 0 pwl(0 0 128.25n 0 128.35n {vdd} 174n {vdd} 174.1n 0 186n 0 186.1n {vdd}
-+ 222n {vdd} 222.1n 0 240.25n 0 240.35n {vdd})
-vp3 phi3_in 0 pwl(0 0 134.5n 0 134.6n {vdd} 150n {vdd} 150.1n 0 162n 0 162.1n {vdd}
-+ 222n {vdd} 222.1n 0 246.5n 0 246.6n {vdd})
+vp1 phi1_in 0 pwl(0 0 202n 0 202.1n {vdd} 278n {vdd} 278.1n 0 290n 0 290.1n {vdd}
++ 302n {vdd} 302.1n 0 314n 0 314.1n {vdd})
+vp2 phi2_in 0 pwl(0 0 208.25n 0 208.35n {vdd} 254n {vdd} 254.1n 0 266n 0 266.1n {vdd}
++ 302n {vdd} 302.1n 0 320.25n 0 320.35n {vdd})
+vp3 phi3_in 0 pwl(0 0 214.5n 0 214.6n {vdd} 230n {vdd} 230.1n 0 242n 0 242.1n {vdd}
++ 302n {vdd} 302.1n 0 326.5n 0 326.6n {vdd})
 
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
@@ -24,7 +24,7 @@ xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_du
 + v(xdut.xcore.ga_p) v(xdut.xcore.ga_n) v(xdut.xcore.gb_p) v(xdut.xcore.gb_n)
 + v(xdut.xcore.gc_p) v(xdut.xcore.gc_n) v(xdut.xcore.gd_p) v(xdut.xcore.gd_n)
 + v(xdut.xcore.vcas) v(xdut.vssp)
-.tran 2p 258.5n 0 4p
+.tran 2p 338.5n 0 4p
 
 .control
 run

@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was built, by reading and hand
 calculation, and again later by a second reading of the plan against the
 specification. Each finding below is a failing case worked through the plan.
 The table gives the case, its severity, the fix as built and the run that
-covers it, with what that run has measured so far. Every figure comes from
-``signoff run signoff/ebeseg.toml`` on the schematic (no layout is drawn yet),
-at the corners named.
+covers it, with what that run has measured so far. Figures in findings 1 to
+14 come from ``signoff run signoff/ebeseg.toml`` on the schematic of the first
+cut, before the review of that cut; findings 15 on name their own runs.
 
 Findings on the plan
 --------------------
@@ -162,3 +162,125 @@ Second reading of the plan
        error.
      - im3 (not built yet, so no run); the rule is written into the
        controller's description
+
+Review of the first cut
+-----------------------
+
+A review of the first cut read its netlists, benches, envelope reader and
+notes, and ran the sweep at tt, ss_cold and ff_hot with the common-mode nodes
+saved, under both integration methods and with a finer step. Its findings and
+their fixes follow; figures come from the run named in the last column. Run A
+is ``signoff run signoff/ebeseg.toml`` in a clean clone of the commit that drew
+the three blocks, on their extracted layouts, before the replica loop's
+compensation was raised; hand runs are the sign-off decks run in plain ngspice
+on the schematic at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 15
+     - The core's vss was the bench ground, so drivers, bias, loops, delay
+       cells and decoupling returned through no bondwire, and vref, made on
+       vssp, was compared on an ideal vss.
+     - serious
+     - vss has its own bondwire in every bench, the control buffers return
+       to the board ground, and the standard cells are reached through
+       $PDK_ROOT. The damping branch (4 ohm) already sits near the
+       sqrt(L/C) of the 2 nH loop and was kept.
+     - toggle, wake and cmfb_loop at every corner on the extracted core
+       (figures under findings 20 and 21 and in the README)
+   * - 16
+     - rfout carried only a 30 fF wire load; a pad with ESD adds 0.3 to
+       0.4 pF a side and detunes the L match.
+     - serious
+     - The board model carries a 0.35 pF, Q of 20 pad estimate on each
+       rfout, and the choke (4.5 nH a half), shunt capacitor (0.63 pF) and
+       series inductor (4.35 nH) are retuned so the drains see the same
+       277 + j98 ohm as before.
+     - sweep and steps at every corner on the extracted core (run A):
+       small-signal gain 16.4 dB (tt), 17.3 (ss_cold), 15.3 (ff_hot);
+       gain steps 5.51 to 5.90 dB, 5.40 to 6.13 dB over 20 mismatch
+       samples
+   * - 17
+     - At 6 dBm the cascode's Vds peaked at 2.03 V (tt) and 2.16 V
+       (ff_hot), above the 1.95 V range of the kit's 1.8 V device models.
+     - serious
+     - The cascode gates sit at vdd through a PMOS switch that opens in
+       power-down. A capacitive divider on the gate was tried and cost 1.2
+       to 2.9 dB of gain (design note "Cascode driven past the device
+       range"). The sweep bench prints every output-stage device's largest
+       Vds, Vgs and gate-drain voltage, held by the row stress at 1.95 V.
+     - sweep at every corner on the extracted core (run A): stress_v
+       1.70 V (tt), 1.74 V (ss_cold), 1.68 V (ff_hot); hand runs on the
+       schematic at five crossings of the range: 1.65 to 1.72 V
+   * - 18
+     - At ff_hot vssp and vcas grew into a 24 GHz, 1 V peak-to-peak
+       oscillation, hidden by the differential output.
+     - fatal
+     - The loop is the cascode as a common-gate stage with the vssp
+       bondwires in its gate return. ebeseg_decap returns vssp to vss
+       through 10 pF and 10 ohm; the pad capacitance also damps it. The
+       stability bench kicks vssp from the operating point and at 6 dBm
+       under trapezoidal integration (row cm_stability).
+     - stability at every corner on the extracted core (run A): 0.0015
+       (tt), 0.0030 (ss_cold), 0.0006 (ff_hot) of the first peak left after
+       2 ns, the slowest node decaying at 2.9 per ns; vssp impedance in hand
+       AC runs: resonance Q of 1.6 to 1.9, 3.0 to 3.3 without the pads
+   * - 19
+     - Compression of 0.75 dB at tt left little margin, and the corners are
+       only points of the range: on the repaired bench, hand runs gave
+       1.25 dB at ss, 1.7 V, 85 C and 1.04 dB at tt, 1.7 V, 85 C.
+     - serious
+     - The driver and the output stage compress about equally. The replica
+       current is 20% higher (unit current with it), the driver tails and
+       loads 15% higher, and the cascode gate at vdd gives the CS device
+       more room. vin_fs is set again for 3 dBm at tt. The sweep prints
+       P1dB and the largest expansion.
+     - sweep at every corner on the extracted core (run A): 0.55 dB
+       (tt), 0.71 dB (ss_cold), 0.42 dB (ff_hot), P1dB 7.0 dBm or more;
+       compression_hot_low_supply, the row kept for the worst crossing,
+       at 1.7 V and 85 C: ROWX3; design note "Compression at the slow, hot,
+       low-supply crossing"
+   * - 20
+     - The settling final value was the mean of the last 2 ns of a 12 ns
+       window, so a slow tail counted as settled; the power-down before
+       the successive turn-on was 9.5 ns, shorter than vcas takes.
+     - serious
+     - The reader extrapolates a tail that still shrinks geometrically over
+       the last three 2 ns windows and refuses a record that is still
+       moving; its tests include a 5 ns tail. The toggle bench starts in
+       power-down from its own operating point.
+     - toggle at every corner on the extracted core: ROWTOG; tests of the
+       envelope reader, which pass
+   * - 21
+     - The replica loop's margin was printed under a name no row read, and
+       every margin was taken all-on.
+     - serious
+     - cmfb_loop prints phase_margin_deg for the four section loops and the
+       replica loop in S8, and for section A's and the replica loop in S1.
+     - cmfb_loop on the extracted core at ss_cold, with the replica
+       loop's compensation raised (design note "Replica loop margin on the
+       extracted blocks"): section loops 63.7 degrees and more, replica
+       loop 72.0; 62.3 and 70.8 at 1.9 V and -40 C
+   * - 22
+     - The schematics were label grids written by a generator library.
+     - serious (style)
+     - The six leaves are drawn by hand with their topology wired, units as
+       instance arrays; the generator and its test are gone. netgen
+       matched each drawing uniquely against the generated netlist, with no
+       property errors, before any circuit change.
+     - netgen, once, on each of the six leaves
+   * - 23
+     - The CI time given for the first cut was far from the real 17 min
+       wall and 112 CPU minutes on 8 cores.
+     - minor
+     - The whole-core benches simulate the extracted drivers, loops and
+       output stage with the KLU solver; the toggle and wake benches may run
+       for an hour.
+     - closing note: ROWCI

@@ -341,7 +341,7 @@ proc section {s cx order cap} {
 }
 
 set cx 6.7
-foreach {s order cap} {a pn 9.3 b pn 9.3 c pnnp 8 d pnnppnnp 4.2 r pn 10} {
+foreach {s order cap} {a pn 9.3 b pn 9.3 c pnnp 8 d pnnppnnp 4.2 r pn 16} {
     set centre($s) $cx
     section $s $cx $order $cap
     set cx [expr {$cx + 13.8}]

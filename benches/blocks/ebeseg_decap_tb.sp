@@ -1,10 +1,10 @@
 ebeseg_decap testbench: supply ring after a 3 mA load step
 
-* damped: the decap leaf
+* damped: the decap leaf, its vssp branch on the same ground
 vbd brd 0 {vdd}
 lbd brd bw 1n
 rbd bw vdd 0.3
-xdecap vdd 0 ebeseg_decap
+xdecap vdd 0 0 ebeseg_decap
 iload vdd 0 pwl(0 0 10n 0 10.1n 3m)
 
 * undamped: the same four main capacitors alone

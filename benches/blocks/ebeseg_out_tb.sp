@@ -2,16 +2,16 @@ ebeseg_out block bench: output stage on the board network, 2.4 GHz
 
 .include $ROOT/benches/lib/ebeseg_board.spice
 
-* cascode bias per corner, as found by the knee test
-.param vcasv={vdd < 1.75 ? 1.44 : (vdd > 1.85 ? 1.38 : 1.41)}
+* cascode gates at vdd, as the bias block's switch holds them
+.param vcasv={vdd}
 .param amp=0.01 acin=0 acz=0
 .param ona=1 onb=1 onc=1 ond=1
 
 * supply, ground bondwires and output network
 vsup vsrc 0 {vdd}
-xsup vsrc vbrd vdd vssp_pad ebeseg_supply
+xsup vsrc vbrd vdd vssb vssp_pad ebeseg_supply
 vsense vssp vssp_pad 0
-xnet rfout_p rfout_n vbrd load_p load_n ebeseg_rfnet
+xnet rfout_p rfout_n vssp vbrd load_p load_n ebeseg_rfnet
 
 xout rfout_p rfout_n ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas irep vref vssp ebeseg_out
 
@@ -159,11 +159,12 @@ foreach a 0.02 0.06 0.09 0.11 0.13 0.15 0.17 0.2 0.25 0.3
   meas tran iavg avg i(vsense) from=2.9166n to=5n
   meas tran vmin min v(rfout_p) from=2.9166n to=5n
   let pout = 10*log10(pavg*1e3)
+  let pout_shifted = pout + 100
   let vgate = sqrt(2*vgsq)/2*1e3
   let gain = 10*log10(vlsq/vgsq)
   let idd = iavg*1e3
   set alist = ( $alist $a )
-  set plist = ( $plist $&pout )
+  set plist = ( $plist $&pout_shifted )
   set vlist = ( $vlist $&vgate )
   set glist = ( $glist $&gain )
   set ilist = ( $ilist $&idd )
@@ -173,7 +174,9 @@ foreach a 0.02 0.06 0.09 0.11 0.13 0.15 0.17 0.2 0.25 0.3
 end
 setplot new
 compose emf_v values $alist
-compose pout_dbm values $plist
+* kept 100 dB up in the list, where a leading minus would read as a subtraction
+compose pout_shifted values $plist
+let pout_dbm = pout_shifted - 100
 compose vgate_mv values $vlist
 compose gain_db values $glist
 compose idd_ma values $ilist

@@ -14,3 +14,7 @@ further.
 The branch is back at 40 uA. The faster wake comes from the input bias and the
 replica node instead (see the note on the wake), and a 40 ns run of the sweep
 with the old branch shows no growth at tt or ff_hot.
+
+The mode was later traced to the cascode acting as a common-gate stage with
+the vssp bondwires in its gate return (see "Common-mode oscillation on
+vssp"), and the cascode bias branch was replaced by a switch to vdd.

@@ -20,8 +20,10 @@ lowers the stress and raises the output at a given drive: at ss_cold the
 cascode's lowest Vds at 6 dBm is still 0.21 V with vcas at 1.75 V, and the
 CS device is the one that runs out of room first. The cascode gates now sit at
 vdd through a PMOS switch that opens in power-down, while the existing pull-
-down takes vcas to vssp. Over the locked corners and the crossings of 1.7 and
-1.9 V with -40 and 85 C, the largest cascode Vds at 6 dBm is 1.56 to 1.73 V.
+down takes vcas to vssp. In hand runs of the sweep deck on the schematic,
+over the locked corners and five crossings of 1.7 and 1.9 V with -40 and
+85 C, the largest cascode Vds at 6 dBm is 1.65 to 1.72 V, and no other
+terminal pair of either device exceeds 1.03 V.
 The sweep bench prints the largest Vds, Vgs and gate-drain voltage of both
 devices at 6 dBm and at full code as stress_v, held by the project's own row
 at 1.95 V.

@@ -17,6 +17,7 @@ constant while the supply current follows the signal.
                  |              [ebeseg_cmfb] ---+------------+  <-- vref ---+
                  |              four section loops + replica-driver loop (vpark)
   [ebeseg_bias] beta multiplier, start-up, ready: vtail vcas vincm vbota irep
+  [ebeseg_decap] supply decoupling, damped vssp return
 ```
 
 | state | sections on | units | gain against all-on | digital gain |
@@ -28,37 +29,50 @@ constant while the supply current follows the signal.
 
 ## Results
 
-Figures from `signoff run signoff/ebeseg.toml` on the schematic of every leaf
-(no layout is drawn yet), worst over tt, ss_cold and ff_hot and, for the
-mismatch row, over 20 fixed-seed samples at tt. Rows that are not measured
-belong to the envelope model, the controller and its flow, which are not built
-yet. The run ends in SIGNOFF OPEN: every failing item is listed in
-`signoff/pending`, and only SIGNOFF PASS is signed off.
+ebeseg_out, ebeseg_drv and ebeseg_cmfb are drawn in Magic (plots in doc/), clean
+in DRC (the kit's KLayout deck and Magic) and LVS, and the whole-core benches
+simulate their extracted layouts (capacitance only) with the other three
+leaves as schematics. Each drawn block also passes one row of its own in
+signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| adjacent state pairs (8-4, 4-2, 2-1 units) whose output amplitude falls by 4.5 to 7.5 dB and whose supply current falls by 25% or more, full-code CW, whole core (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
-| as function_tt, at every corner (transistors) | at least 3 | 3 |  | tt | 3 | 3 | met on the schematic |
-| all sections on, 2.4 GHz: gain at 6 dBm into the balun load against the small-signal gain, absolute (transistors, extracted core) | at most 1 | 0.7531 | dB | tt | 0.0508 | 0.7531 | met on the schematic |
-| small-signal gain step between adjacent states at 2.4 GHz, each of 8-4, 4-2, 2-1 units (transistors) | at least 5.2, at most 6.8 | 5.814 | dB | ff_hot | 5.814 | 6.0572 | met on the schematic |
-| as gain_step, over fixed-seed mismatch samples (transistors) | at least 5.2, at most 6.8 | 5.6942 | dB | tt sample 19 | 5.6942 | 6.1901 | met on the schematic |
-| supply current at -12 dBm output in the state the detector picks, over the all-on current at the same output (transistors) | at most 0.4 | 0.3002 |  | tt | 0.3002 | 0.3002 | met on the schematic |
-| control edge at the core pin to output envelope within 1% of its final value, envelope averaged over one carrier period, each section on and off (transistors) | at most 6 | 6.451 | ns | ss_cold | 1.451 | 6.451 | missed on the schematic |
-| control edge at the core pin to every driver output common mode within 1% of vref of its final value, each section on and off (transistors) | at most 10 | 5.715 | ns | ss_cold | 0.774 | 5.715 | met on the schematic |
-| power-down release to output envelope within 1 dB of its final value, all sections on (transistors) | at most 200 | 172.28 | ns | ss_cold | 92.126 | 172.28 | met on the schematic |
-| two baseband tones 10 MHz apart, peak at full code scale, through the controller and the envelope model with this corner's transistor gains, compression, settling and skew (model) | at most -28 |  | dBc |  |  |  | not measured |
-| total supply power at full code output, all sections on (transistors) | at most 50 | 41.557 | mW | tt | 41.557 | 41.557 | met on the schematic |
-| envelope model against the whole-core transistor transient, full-code gain in each of the four states, absolute (model) | at most 0.5 |  | dB |  |  |  | not measured |
-| phase margin of each section's common-mode loop, all sections on (transistors) | at least 60 | 63.92 | deg | ss_cold | 63.92 | 75.29 | met on the schematic |
-| reference current after a 10 ns and a 10 us supply ramp and after power-down release, against a start from the forced operating point (transistors) | at least 95, at most 105 | 99.986 | % | tt | 99.986 | 100 | met on the schematic |
-| failed checks of the self-checking controller testbench around the envelope model | at most 0 |  |  |  |  |  | not measured |
-| controller outputs unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| controller after the stock OpenROAD flow on sky130hd at 160 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| as flow_setup, hold | at least 0 |  | ns |  |  |  | not measured |
-| routing and antenna violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| supply current in power-down, taken from a transient (transistors) | at most 2 | 12.395 | uA | ff_hot | 12.395 | 12.395 | missed on the schematic (stretch) |
-| spread across sections of the delay from control edge to the output envelope's 50% point, worse of rising and falling (transistors) | at most 100 | 256.1 | ps | tt | 156.8 | 256.1 | missed on the schematic (stretch) |
-| B, C, D on at successive 6.25 ns samples from S1, from rest and 120 ns after a wake: envelope within 1% of final, from D's control edge (transistors) | at most 6 | 6.451 | ns | ss_cold | 3.874 | 6.451 | missed on the schematic |
+The extracted column is run A: `signoff run signoff/ebeseg.toml` in a clean
+clone of the commit that drew the three blocks, worst over tt, ss_cold and
+ff_hot and, for the mismatch row, over 20 fixed-seed samples at tt. Its
+toggle and wake benches hit the 30-minute limit and gave no figure; theirs
+come from run B, `signoff sim` of those two benches at the three corners with
+the KLU solver, and the loop margins from run C, `signoff sim` of cmfb_loop at
+ss_cold after the replica loop's compensation was raised. The schematic
+column comes from hand runs of the same decks in plain ngspice on the
+schematic of this version, at the corners named; a dash means the row was not
+run on this version's schematic. Rows of the envelope model, the controller
+and its flow are not built yet and are listed in `signoff/pending`, with the
+rest of what fails. The whole run ends in SIGNOFF OPEN, and only SIGNOFF PASS
+is signed off.
+
+| row | limit | schematic | extracted core | status |
+|---|---|---|---|---|
+| function_tt, function: adjacent state pairs stepping | at least 3 | 3 (tt) | 3 at every corner | met |
+| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.55 (tt), 0.71 (ss_cold), 0.42 (ff_hot) | met |
+| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.85 (ss) | met |
+| gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
+| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.40 to 6.13 | met |
+| backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
+| envelope_settling | at most 6 ns | - | TOGENV | TOGENVST |
+| cm_settling | at most 10 ns | - | TOGCM | TOGCMST |
+| successive_turn_on (own row) | at most 6 ns | - | TOGSUC | TOGSUCST |
+| wake | at most 200 ns | - | WAKE | WAKEST |
+| power at full code (tt) | at most 50 mW | 47.2 | 47.4 | met |
+| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, replica loop before the change) | 63.7 (ss_cold, section B), replica loop 72.0 | met |
+| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.3 (ss, section B) | met |
+| bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.99 to 100 | met |
+| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.74 | met |
+| cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
+| sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
+| skew (stretch) | at most 100 ps | - | SKEW | SKEWST |
+| im3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | not built |
+
+Full code (vin_fs) is set so that S8 gives 3 dBm at tt on the extracted core;
+run A, one step before, measured 2.71 dBm and the source was raised by 0.29 dB.
 
 ## Use
 
@@ -66,37 +80,46 @@ The main job, the whole amplifier at the typical corner:
 
     make sim
 
+The layouts of the three drawn blocks, into build/layout:
+
+    make layout
+
 The tests, which CI runs through `.ci/run`:
 
     make ci
 
-`make ci` netlists the leaf schematics, runs the tests of the envelope
-reader and of the schematic generators, prints the open items of
-`signoff/pending` and runs `signoff run signoff/ebeseg.toml` over every
-bench at every corner.
+`make ci` netlists the leaf schematics, draws the three layouts, runs the
+tests of the envelope reader, prints the open items of `signoff/pending`, and
+runs `signoff run` on each configuration in signoff/: ebeseg_drv, ebeseg_cmfb
+and ebeseg_out on their own (DRC, LVS, extraction and one row each), then
+ebeseg over every bench at every corner, with the three drawn blocks
+simulated from their extracted layouts.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| signoff | the project's sign-off: benches at every corner, mismatch, limits of the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. |
+| signoff | the project's sign-off: benches at every corner, mismatch, limits of the specification, DRC, LVS and extraction of the drawn blocks, planted faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. |
 | ngspice | every simulation |
 | xschem | leaf schematics to SPICE |
+| Magic | layouts of the drawn blocks, from one script each; DRC and extraction (through signoff) |
+| netgen, KLayout | LVS and the kit's DRC deck, through signoff |
 | Python 3 with NumPy, pytest | the envelope reader and its tests |
 
 The SKY130 PDK is expected under `$PDK_ROOT` (default `/opt/pdk`), with its
-xschem symbols, combined ngspice models and sky130_fd_sc_hd cells.
+xschem symbols, Magic technology and device generators, combined ngspice
+models and sky130_fd_sc_hd cells.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| xschem/ | the six leaf cells and their symbols |
-| xschem/gen/ | the generators of the leaf cells and symbols (`make schematics`); edit these, not the .sch files |
+| xschem/ | the six leaf cells and their symbols, drawn by hand |
+| layout/ | one Magic script for each drawn block (ebeseg_out, ebeseg_drv, ebeseg_cmfb) |
 | spice/ | ebeseg_core, the leaves wired as one amplifier |
 | benches/ | ngspice decks of the sign-off benches; lib/ holds the board, package and source models |
 | benches/blocks/ | block benches used while sizing a leaf (`make blocks`) |
 | tools/ | the envelope reader and netlist checks |
-| tests/ | tests of the envelope reader, and a check that each leaf cell matches its generator |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, design review findings and design notes |
+| tests/ | tests of the envelope reader; faults/ holds the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | design review findings, design notes, failure notes and the layout plots |
