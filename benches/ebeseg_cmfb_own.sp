@@ -6,11 +6,11 @@ rsup sup vdd 0.5
 * bias as the bias block delivers it
 ibota sup vbota 10u
 xdbota vbota vbota 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-itail sup vtail 162.5u
+itail sup vtail 187u
 xdtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vref from the replica unit, 1/8 width at 1/8 of the unit current
-irep sup vref 125u
+irep sup vref 150u
 xdrep vref vref 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83
 
 * every section released

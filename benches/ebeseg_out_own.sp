@@ -7,7 +7,7 @@ rsup sup vdd 0.2
 rvssp vssp 0 0.05
 
 * replica at 1/8 of the unit current, cascode gate switched to vdd as the bias block does
-irep vdd irep 125u
+irep vdd irep 150u
 rcas vdd vcas 1k
 
 * drains through the choke resistance, current read per side

@@ -172,7 +172,8 @@ saved, under both integration methods and with a finer step. Its findings and
 their fixes follow; figures come from the run named in the last column. Run A
 is ``signoff run signoff/ebeseg.toml`` in a clean clone of the commit that drew
 the three blocks, on their extracted layouts, before the replica loop's
-compensation was raised; hand runs are the sign-off decks run in plain ngspice
+compensation was raised; run D is ``bash .ci/run`` in a clean clone of the
+commit after it; hand runs are the sign-off decks run in plain ngspice
 on the schematic at the corner named.
 
 .. list-table::
@@ -245,7 +246,7 @@ on the schematic at the corner named.
      - sweep at every corner on the extracted core (run A): 0.55 dB
        (tt), 0.71 dB (ss_cold), 0.42 dB (ff_hot), P1dB 7.0 dBm or more;
        compression_hot_low_supply, the row kept for the worst crossing,
-       at 1.7 V and 85 C: ROWX3; design note "Compression at the slow, hot,
+       at 1.7 V and 85 C: 0.85 dB at ss on the extracted core (run D); design note "Compression at the slow, hot,
        low-supply crossing"
    * - 20
      - The settling final value was the mean of the last 2 ns of a 12 ns
@@ -256,7 +257,10 @@ on the schematic at the corner named.
        the last three 2 ns windows and refuses a record that is still
        moving; its tests include a 5 ns tail. The toggle bench starts in
        power-down from its own operating point.
-     - toggle at every corner on the extracted core: ROWTOG; tests of the
+     - toggle at every corner on the extracted core (run D): single
+       toggles 1.4 to 4.9 ns; the turn-on 200 ns after a power-down release
+       in S1 is still moving 12 ns after D's edge at tt, and at ss_cold the
+       record can't be read (open in the pending list); tests of the
        envelope reader, which pass
    * - 21
      - The replica loop's margin was printed under a name no row read, and
@@ -283,4 +287,6 @@ on the schematic at the corner named.
      - The whole-core benches simulate the extracted drivers, loops and
        output stage with the KLU solver; the toggle and wake benches may run
        for an hour.
-     - closing note: ROWCI
+     - run D took 42 min wall and 282 CPU minutes on 8 cores, within
+       CI's 120 minutes here but not on 2 cores, so this finding is still
+       open

@@ -220,8 +220,9 @@ def toggle_figures(path, capsys):
     assert code == 0
     figures = {}
     for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(value)
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(value)
     return figures
 
 
@@ -389,3 +390,12 @@ def test_stability_reader_takes_the_worst_node(tmp_path, capsys):
         assert env.main(["stability", str(path), "--kicks", "1e-9", "--nodes", "vssp", "vcas"]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
         assert float(figures["cm_residue"]) == pytest.approx(math.exp(-2), rel=0.05)
+
+
+def test_toggle_event_still_moving_counts_its_whole_window(tmp_path, capsys):
+    path = tmp_path / "toggle.txt"
+    toggle_file(path, {"b": 0.3e-9, "c": 20e-9})
+    figures = toggle_figures(path, capsys)
+    # c's 20 ns step is still moving 14 ns after its edge: the whole window counts
+    assert float(figures["envelope_settle_ns"][1]) == pytest.approx(14, abs=0.1)
+    assert float(figures["envelope_settle_ns"][0]) < 3

@@ -272,9 +272,6 @@ def p1db(powers, gains):
     return interpolate_at(drop, powers, 1.0)
 
 
-STRESS_NODES = ("rfout", "mid", "gate", "vcas", "vssp")
-
-
 def stress(waves, start, stop):
     """Largest terminal voltages of the output-stage devices of both sides in a window.
 
@@ -351,6 +348,15 @@ def bench_backoff(args):
     print(f"current_ratio = {results[1] / results[0]:.4f}")
 
 
+def unsettled_window(time, values, edge, stop, band, label):
+    """Settling time, or the whole window where the record is still moving at its end."""
+    try:
+        return settle_time(time, values, edge, stop, band)
+    except WaveError as error:
+        print(f"event {label}: common mode {error}")
+        return stop - edge
+
+
 def bench_toggle(args):
     waves = read_waves(args.waves)
     time, out = differential(waves)
@@ -369,13 +375,18 @@ def bench_toggle(args):
         edge = control_edge(time, column(waves, pin), float(near) - 1e-9, stop)
         before = window_mean(t_env, env, edge - 1.5e-9, edge - 0.5e-9)
         settled = window_mean(t_env, env, stop - 2e-9, stop)
-        final = final_value(t_env, env, stop, 0.01 * settled)
-        envelope_ns = settle_time(t_env, env, edge, stop, 0.01 * final, final=final) * 1e9
+        try:
+            final = final_value(t_env, env, stop, 0.01 * settled)
+            envelope_ns = settle_time(t_env, env, edge, stop, 0.01 * final, final=final) * 1e9
+        except WaveError as error:
+            # a record still moving at the end of its window has not settled within it
+            print(f"event {label}: envelope {error}")
+            final, envelope_ns = settled, (stop - edge) * 1e9
         band = 0.01 * window_mean(vref_time, vref, stop - 2e-9, stop)
-        cm_ns = max(settle_time(t, cm, edge, stop, band) for t, cm in commons.values()) * 1e9
+        cm_ns = max(unsettled_window(t, cm, edge, stop, band, label) for t, cm in commons.values()) * 1e9
         print(f"envelope_settle_ns = {envelope_ns:.3f}")
         print(f"cm_settle_ns = {cm_ns:.3f}")
-        print(f"event_{label} = envelope {envelope_ns:.3f} ns, common mode {cm_ns:.3f} ns")
+        print(f"event {label}: envelope {envelope_ns:.3f} ns, common mode {cm_ns:.3f} ns")
         if label in args.successive:
             print(f"successive_settle_ns = {envelope_ns:.3f}")
         section, _, direction = label.partition("_")

@@ -47,3 +47,14 @@ park is released, and from the dip that a turning-on section causes in the
 others. A faster loop at ss_cold, or a turn-on that starts the section's
 common mode closer to vref before the loop takes over, are the next steps.
 The row stays open in signoff/pending with its figure.
+
+On the extracted core
+---------------------
+
+With the drivers, loops and output stage extracted and the toggle bench
+starting in power-down, run D (``bash .ci/run`` on a clean clone) read single
+toggles in 1.4 to 4.9 ns at tt and ff_hot. The turn-on of B, C and D 200 ns
+after the power-down release in S1 was still moving 12 ns after D's edge at
+tt. At ss_cold one section's common mode still sat near 0.28 V 25 ns after
+that turn-on, and the envelope was still rising 40 ns after it, so no figure
+could be read. The cause is not found yet; the rows stay in the pending list.

@@ -14,3 +14,11 @@ The ready detector's pull-down now has a second device in series whose gate
 is vtail, so rdy waits for the driver tails as well as the reference. In a
 hand run at tt rdy rises at 67 ns with vtail at 0.69 V, and every driver
 output stays at vss until then.
+
+With the sections held until the tails are up, the wake in S1 takes longer,
+and the toggle bench's turn-on 120 ns after the release came before the core
+had woken at tt and ss_cold: the envelope reader refused the record as still
+moving (0.086, 0.091 and 0.134 V over the last three windows at tt, and about
+1 mV at ss_cold). The wake bench gives 115, 158 and 83 ns at tt, ss_cold and
+ff_hot on the extracted core, so the after-wake turn-on now starts 200 ns
+after the release, when the specification has the amplifier awake.

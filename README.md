@@ -35,44 +35,46 @@ simulate their extracted layouts (capacitance only) with the other three
 leaves as schematics. Each drawn block also passes one row of its own in
 signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-The extracted column is run A: `signoff run signoff/ebeseg.toml` in a clean
-clone of the commit that drew the three blocks, worst over tt, ss_cold and
-ff_hot and, for the mismatch row, over 20 fixed-seed samples at tt. Its
-toggle and wake benches hit the 30-minute limit and gave no figure; theirs
-come from run B, `signoff sim` of those two benches at the three corners with
-the KLU solver, and the loop margins from run C, `signoff sim` of cmfb_loop at
-ss_cold after the replica loop's compensation was raised. The schematic
-column comes from hand runs of the same decks in plain ngspice on the
-schematic of this version, at the corners named; a dash means the row was not
-run on this version's schematic. Rows of the envelope model, the controller
-and its flow are not built yet and are listed in `signoff/pending`, with the
-rest of what fails. The whole run ends in SIGNOFF OPEN, and only SIGNOFF PASS
-is signed off.
+The extracted column is the clean-clone run of `bash .ci/run` on the commit
+before this one (42 min wall, 282 CPU min on 8 cores): `signoff run
+signoff/ebeseg.toml`, worst over tt, ss_cold and ff_hot and, for the mismatch
+row, over 20 fixed-seed samples at tt. Its toggle records at tt and ss_cold
+could not be read (still moving at the end of an event window); the toggle
+figures are that run's waveforms read again by the envelope reader as it now
+stands, which counts such an event as not settled within its window. The
+schematic column comes from hand runs of the same decks in plain ngspice on
+the schematic of this version, at the corners named; a dash means the row was
+not run on this version's schematic. Rows of the envelope model, the
+controller and its flow are not built yet and are listed in `signoff/pending`,
+with the rest of what fails. The whole run ends in SIGNOFF OPEN, and only
+SIGNOFF PASS is signed off.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
 | function_tt, function: adjacent state pairs stepping | at least 3 | 3 (tt) | 3 at every corner | met |
-| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.55 (tt), 0.71 (ss_cold), 0.42 (ff_hot) | met |
-| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.85 (ss) | met |
+| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.42 to 0.71 (ss_cold) | met |
+| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.52 to 0.85 (ss) | met |
 | gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
-| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.40 to 6.13 | met |
+| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.41 to 6.31 | met |
 | backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
-| envelope_settling | at most 6 ns | - | TOGENV | TOGENVST |
-| cm_settling | at most 10 ns | - | TOGCM | TOGCMST |
-| successive_turn_on (own row) | at most 6 ns | - | TOGSUC | TOGSUCST |
-| wake | at most 200 ns | - | WAKE | WAKEST |
-| power at full code (tt) | at most 50 mW | 47.2 | 47.4 | met |
-| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, replica loop before the change) | 63.7 (ss_cold, section B), replica loop 72.0 | met |
-| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.3 (ss, section B) | met |
-| bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.99 to 100 | met |
+| envelope_settling | at most 6 ns | - | 11.87 (tt, after the wake), no reading at ss_cold, 1.4 to 4.1 (ff_hot) | missed, pending |
+| cm_settling | at most 10 ns | - | 11.87 (tt, after the wake), no reading at ss_cold, 2.6 to 4.1 (ff_hot) | missed, pending |
+| successive_turn_on (own row) | at most 6 ns | - | 11.87 after the wake and 4.26 from rest (tt), no reading at ss_cold, 4.13 and 3.88 (ff_hot) | missed, pending |
+| wake | at most 200 ns | - | 83 to 158 (ss_cold) | met |
+| power at full code (tt) | at most 50 mW | 47.2 | 47.43 | met |
+| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.18 | met |
+| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.28 to 77.23 | met |
+| bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.994 to 100 | met |
 | stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.74 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | SKEW | SKEWST |
+| skew (stretch) | at most 100 ps | - | 1280 (tt), 1012 (ff_hot) | missed, stretch |
 | im3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | not built |
 
-Full code (vin_fs) is set so that S8 gives 3 dBm at tt on the extracted core;
-run A, one step before, measured 2.71 dBm and the source was raised by 0.29 dB.
+Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
+bench's final level there is 2.98 dBm. The crossings that came out worst in
+hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
+corner (doc/crossed-corners.rst).
 
 ## Use
 
