@@ -10,7 +10,7 @@ DRAWN := ebeseg_drv ebeseg_cmfb ebeseg_out
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlist layout sim blocks test signoff ci clean
+.PHONY: all netlist layout plots sim blocks test signoff ci clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { grep -i error build/layout/$*.log; exit 1; }
+
+# layout plots in doc/, redrawn on every call
+plots: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  klayout -b -r tools/layout_png.py -rd gds=build/layout/$$cell.gds \
+	    -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # block benches: plain ngspice on the kit's combined library, one corner
 blocks: $(NETLISTS)

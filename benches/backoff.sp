@@ -15,7 +15,9 @@ vp3 phi3_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) i(v.xdut.xsup.vpa)
-.tran 2p 40n 0 4p
+* largest step 8 ps, 52 a carrier period: the envelope reads 0.15% low against 4 ps
+* in S8 and in S4 alike (function bench at tt)
+.tran 2p 40n 0 8p
 
 .control
 run

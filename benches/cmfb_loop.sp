@@ -20,12 +20,12 @@ xbp3 phi_in 0 0 vdig vdig phi3 sky130_fd_sc_hd__buf_2
 
 * the core's leaves, with each OTA output (ig_*o) apart from the gate it drives; the replica
 * loop's vpark is ig_r on the gate side and ig_ro on the OTA side
-xbias vdd vss vssp pd vtail vcas vincm vbota irep rdy ebeseg_bias
+xbias vdd vss vssp pd vtail vcas vincm vbota irep rdy vpre rdyb ebeseg_bias
 xdly vdd vss pd rdy phi1 phi2 phi3 vtail ens_a ens_b ens_c ens_d park_a park_b park_c park_d ebeseg_dly
 xdrv vdd vss rfin_p rfin_n vincm vtail ens_a ens_b ens_c ens_d ig_a ig_b ig_c ig_d ig_r
 + ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n gr_p gr_n ebeseg_drv
 xcmfb vdd vss vref vbota park_a park_b park_c park_d ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n gr_p gr_n
-+ ig_ao ig_bo ig_co ig_do ig_ro ebeseg_cmfb
++ ig_ao ig_bo ig_co ig_do ig_ro rdy rdyb vpre ebeseg_cmfb
 xout rfout_p rfout_n ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas irep vref vssp ebeseg_out
 xdecap vdd vss vssp ebeseg_decap
 

@@ -13,11 +13,15 @@ xdtail vtail vtail 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd
 irep sup vref 150u
 xdrep vref vref 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3.125 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83
 
-* every section released
+* replica preset as the bias block makes it, one pmos vsg below the supply at 20 uA
+ipre vpre 0 20u
+xdpre vpre vpre sup sup sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* every section released, the loops ready
 vrel rel 0 0
 
 xcmfb vdd 0 vref vbota rel rel rel rel fa_p fa_n fb_p fb_n fc_p fc_n fd_p fd_n fr_p fr_n
-+ ig_a ig_b ig_c ig_d vpark ebeseg_cmfb
++ ig_a ig_b ig_c ig_d vpark vdd 0 vpre ebeseg_cmfb
 
 * loop breaks between the driver outputs and the sense inputs, closed at dc
 .subckt break out sense inj

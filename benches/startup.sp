@@ -9,7 +9,7 @@ vlow lo 0 0
 vpd3 pd3 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 
 .subckt biasload vdd pd irep_out vtail
-xb vdd 0 0 pd vtail vcas vincm vbota irep rdy ebeseg_bias
+xb vdd 0 0 pd vtail vcas vincm vbota irep rdy vpre rdyb ebeseg_bias
 * loads: replica unit on irep, 36 tail copies on vtail, 16 cascode gates, OTA tails, input bias
 vmeas irep irep_out 0
 xrep irep_out irep_out 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3.125 ad=0.906 as=0.906 pd=6.83 ps=6.83

@@ -17,7 +17,9 @@ xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_du
 .save v(load_p) v(load_n) v(src_p) v(src_n) i(v.xdut.xsup.vpa)
 + v(xdut.rfout_p) v(xdut.rfout_n) v(xdut.xcore.xout.mid_p2) v(xdut.xcore.xout.mid_n5)
 + v(xdut.xcore.ga_p) v(xdut.xcore.ga_n) v(xdut.xcore.vcas) v(xdut.vssp)
-.tran 2p 68n 0 4p
+* largest step 8 ps, 52 a carrier period: the envelope reads 0.15% low against 4 ps
+* in S8 and in S4 alike (function bench at tt)
+.tran 2p 68n 0 8p
 
 .control
 run

@@ -24,7 +24,9 @@ xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_du
 + v(xdut.xcore.ga_p) v(xdut.xcore.ga_n) v(xdut.xcore.gb_p) v(xdut.xcore.gb_n)
 + v(xdut.xcore.gc_p) v(xdut.xcore.gc_n) v(xdut.xcore.gd_p) v(xdut.xcore.gd_n)
 + v(xdut.xcore.vcas) v(xdut.vssp)
-.tran 2p 338.5n 0 4p
+* largest step 10 ps, 42 a carrier period: with 12 ps the function bench at tt read the
+* envelope 0.42% low against 4 ps, and its settling time the same to 0.01 ns
+.tran 2p 338.5n 0 10p
 
 .control
 run

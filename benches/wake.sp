@@ -15,7 +15,9 @@ vp3 phi3_in 0 {vdd}
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) v(xdut.pd)
-.tran 2p 260n 0 4p
+* largest step 10 ps, 42 a carrier period: with 12 ps the function bench at tt read the
+* envelope 0.42% low against 4 ps, and its settling time the same to 0.01 ns
+.tran 2p 260n 0 10p
 
 .control
 run

@@ -259,9 +259,12 @@ on the schematic at the corner named.
        power-down from its own operating point.
      - toggle at every corner on the extracted core (run D): single
        toggles 1.4 to 4.9 ns; the turn-on 200 ns after a power-down release
-       in S1 is still moving 12 ns after D's edge at tt, and at ss_cold the
-       record can't be read (open in the pending list); tests of the
-       envelope reader, which pass
+       in S1 was still moving 12 ns after D's edge at tt, and at ss_cold the
+       record couldn't be read. The cause was the replica loop winding up
+       during the wake (design note "Replica loop wind-up during a wake");
+       with its fix, 6.90 ns at tt (toggle, ``signoff sim`` at tt), 11.85 ns
+       at ss_cold and 4.00 ns at ff_hot (hand runs), still open in the
+       pending list; tests of the envelope reader, which pass
    * - 21
      - The replica loop's margin was printed under a name no row read, and
        every margin was taken all-on.
@@ -285,8 +288,13 @@ on the schematic at the corner named.
        wall and 112 CPU minutes on 8 cores.
      - minor
      - The whole-core benches simulate the extracted drivers, loops and
-       output stage with the KLU solver; the toggle and wake benches may run
-       for an hour.
-     - run D took 42 min wall and 282 CPU minutes on 8 cores, within
-       CI's 120 minutes here but not on 2 cores, so this finding is still
-       open
+       output stage with the KLU solver. The largest time step, which set
+       the cost of every RF transient, is 8 ps (52 a carrier period) in the
+       function, sweep and backoff benches and 10 ps in the toggle and wake
+       benches, where it was 4 ps. Against 4 ps the function bench at tt
+       reads the envelope 0.15% low at 8 ps and 0.42% low at 12 ps, and its
+       settling time the same to 0.01 ns. The reader drops the repeated last
+       time point that ngspice writes at the coarser step.
+     - run D took 42 min wall and 282 CPU minutes on 8 cores; single runs
+       of the toggle bench now take 5.3 to 6.0 CPU minutes a corner and of
+       the wake bench 4.4 (tt and ss_cold, one at a time beside other runs)

@@ -161,7 +161,7 @@ set rows {47.0 51.2 55.4 59.6}
 set pitch_res 0.83
 
 # one loop: sense resistors, 5T OTA and compensation cap, and in a section
-# the park switch and its inverter
+# the park switch and its inverter, in the replica the preset switch
 proc section {s cx order cap} {
     global y_gn y_gp y_res y_vbota y_tail y_vss1 y_vref y_parkb y_pair \
         y_vss2 y_vpark y_pmos y_vdd y_ota y_cap y_top pitch_res
@@ -268,12 +268,31 @@ proc section {s cx order cap} {
         vwire m2 $xo $yo [expr {$y_cap - 1.6}]
         v2 $xo $y_ota
 
-        # enable held on
+        # pins end just over the replica cap, which reaches above y_top
+        set yp [expr {$y_cap + $cap + 1.0}]
+
+        # preset switch, in the park switch spot
+        set xw [expr {$cx + 4.3}]
+        set xs [expr {$cx + 5.6}]
+        set xk [expr {$cx + 8.3}]
+        mos XMRH nfet_01v8 2 0.15 $xw $y_pair top
+        hwire m1 [at XMO${S}R r] [at XMRH l] $y_pair 0.23
+        drop [expr {$cx + 4.8}] [at XMRH rb] $y_vss1
+        v1 [at XMRH r] $y_pair
+        hwire m2 [at XMRH r] $xs $y_pair
+        vwire m2 $xs $y_pair $yp
+        pin vpre m2 $xs [expr {$yp - 0.15}]
+        hwire m1 [at XMRH x] $xk [at XMRH gt] 0.23
+        v1 $xk [at XMRH gt]
+        vwire m2 $xk [at XMRH gt] $yp
+        pin rdyb m2 $xk [expr {$yp - 0.15}]
+
+        # enable on rdy
         set xe [expr {$cx + 3.4}]
         v1 [at XMO${S}E x] [at XMO${S}E gt]
         hwire m2 [at XMO${S}E x] $xe [at XMO${S}E gt]
-        vwire m2 $xe [at XMO${S}E gt] $y_vdd
-        v2 $xe $y_vdd
+        vwire m2 $xe [at XMO${S}E gt] $yp
+        pin rdy m2 $xe [expr {$yp - 0.15}]
     } else {
         vwire m2 $xo $yo $y_top
         pin ig_$s m2 $xo [expr {$y_top - 0.15}]

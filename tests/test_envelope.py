@@ -149,6 +149,15 @@ def test_wave_file_round_trip(tmp_path):
     assert waves["v(load_p)"][2] == pytest.approx(0.3)
 
 
+def test_repeated_last_point_is_dropped(tmp_path):
+    # ngspice's repeated stop point, equal but for the last digits
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 1\n1e-12 0.5\n2e-12 0.25\n2e-12 0.2500000000001\n")
+    waves = env.read_waves(str(path))
+    assert list(waves["time"]) == [0, 1e-12, 2e-12]
+    assert waves["v(a)"][-1] == pytest.approx(0.25)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(env.WaveError):
         env.read_waves(str(tmp_path / "absent.txt"))
@@ -160,6 +169,7 @@ def test_missing_file_fails(tmp_path):
     "time v(a)\n",
     "time v(a)\n1e-12 1\n0 2\n",
     "time v(a)\n0 nan\n1e-12 1\n",
+    "time v(a)\n0 1\n1e-12 1\n1e-12 0.9\n",
 ])
 def test_garbled_file_fails(tmp_path, body):
     path = tmp_path / "bad.txt"

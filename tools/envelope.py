@@ -18,6 +18,10 @@ POINTS_PER_PERIOD = 64
 GUARD = 0.5e-9
 
 
+# largest difference, against a column's full scale, of a row that only repeats its time point
+REPEAT_TOLERANCE = 1e-8
+
+
 class WaveError(Exception):
     pass
 
@@ -40,6 +44,13 @@ def read_waves(path):
         raise WaveError(f"{path}: rows do not match the {len(header)} names of the header")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: non-finite value")
+    # ngspice may write a time point twice when a step lands on the stop time, with values
+    # that differ in the last digits; such a row repeats the sample before it and is dropped,
+    # while a repeated time with different values still fails below
+    scale = np.max(np.abs(data), axis=0) * REPEAT_TOLERANCE + 1e-18
+    repeated = np.concatenate(([False], (data[1:, 0] == data[:-1, 0])
+                               & np.all(np.abs(data[1:] - data[:-1]) <= scale, axis=1)))
+    data = data[~repeated]
     if np.any(np.diff(data[:, 0]) <= 0):
         raise WaveError(f"{path}: time does not increase")
     return {name: data[:, index] for index, name in enumerate(header)}

@@ -264,6 +264,32 @@ N 400 2230 400 2260 {lab=vss}
 N 600 2230 600 2260 {lab=vss}
 N 800 2230 800 2260 {lab=vss}
 N 1000 2230 1000 2260 {lab=vssp}
+T {replica-loop preset: vdd less one injector-type PMOS Vsg} 5100 980 0 0 0.3 0.3 {}
+T {within 0.1 V of the settled vpark over process, 1.7-1.9 V, -40-85 C} 5100 1020 0 0 0.3 0.3 {}
+T {20 uA from the OTA bias, up 20 ns after release} 5000 1540 0 0 0.3 0.3 {}
+T {rdyb for the hold switch} 5600 1060 0 0 0.3 0.3 {}
+N 5320 1100 5320 1170 {lab=vdd}
+N 5320 1200 5400 1200 {lab=vdd}
+N 5320 1230 5320 1370 {lab=vpre}
+N 5280 1200 5240 1200 {lab=vpre}
+N 5240 1200 5240 1300 {lab=vpre}
+N 5240 1300 5320 1300 {lab=vpre}
+N 5320 1300 5500 1300 {lab=vpre}
+N 5320 1430 5320 1500 {lab=vss}
+N 5320 1400 5400 1400 {lab=vss}
+N 5280 1400 5220 1400 {lab=vbota}
+N 5720 1100 5720 1170 {lab=vdd}
+N 5720 1200 5800 1200 {lab=vdd}
+N 5720 1230 5720 1370 {lab=rdyb}
+N 5720 1300 5900 1300 {lab=rdyb}
+N 5720 1430 5720 1500 {lab=vss}
+N 5720 1400 5800 1400 {lab=vss}
+N 5680 1200 5640 1200 {lab=rdy}
+N 5640 1200 5640 1400 {lab=rdy}
+N 5640 1400 5680 1400 {lab=rdy}
+N 5640 1300 5600 1300 {lab=rdy}
+N 1200 2230 1200 2260 {lab=vss}
+N 1400 2230 1400 2260 {lab=vss}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 800 0 1 {name=p2 lab=vss}
 C {iopin.sym} 3800 780 0 0 {name=p3 lab=vssp}
@@ -975,3 +1001,77 @@ C {lab_wire.sym} 820 440 0 0 {name=l59 sig_type=std_logic lab=ngb}
 C {lab_wire.sym} 1120 380 0 0 {name=l60 sig_type=std_logic lab=nr}
 C {lab_wire.sym} 2520 1490 0 0 {name=l62 sig_type=std_logic lab=nt}
 C {lab_wire.sym} 4520 1260 0 0 {name=l63 sig_type=std_logic lab=ry}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 1200 0 0 {name=MPRE
+W=0.6
+L=0.15
+nf=1
+mult=1
+ad=0.174
+pd=1.78
+as=0.174
+ps=1.78
+nrd=0.4833 nrs=0.4833
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 1400 0 0 {name=MPRN
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 1200 0 0 {name=MRDP
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 1400 0 0 {name=MRDN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5320 1100 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5400 1200 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5320 1500 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5400 1400 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 1400 0 0 {name=l85 sig_type=std_logic lab=vbota}
+C {lab_pin.sym} 5720 1100 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5800 1200 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 1500 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5800 1400 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5600 1300 0 0 {name=l90 sig_type=std_logic lab=rdy}
+C {lab_pin.sym} 1200 2170 0 0 {name=l91 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 1200 2260 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 2170 0 0 {name=l93 sig_type=std_logic lab=rdyb}
+C {lab_pin.sym} 1400 2260 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {opin.sym} 5500 1300 0 0 {name=p11 lab=vpre}
+C {opin.sym} 5900 1300 0 0 {name=p12 lab=rdyb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2200 0 0 {name=Cw_vpre model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 2200 0 0 {name=Cw_rdyb model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}

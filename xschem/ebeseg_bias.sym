@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 120 {}
+B 4 -100 -20 100 160 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.25 0.25 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
@@ -40,3 +40,9 @@ T {irep} 95 74 0 1 0.2 0.2 {}
 B 5 137.5 97.5 142.5 102.5 {name=rdy dir=out}
 L 7 100 100 140 100 {}
 T {rdy} 95 94 0 1 0.2 0.2 {}
+B 5 137.5 117.5 142.5 122.5 {name=vpre dir=out}
+L 7 100 120 140 120 {}
+T {vpre} 95 114 0 1 0.2 0.2 {}
+B 5 137.5 137.5 142.5 142.5 {name=rdyb dir=out}
+L 7 100 140 140 140 {}
+T {rdyb} 95 134 0 1 0.2 0.2 {}

@@ -36,7 +36,9 @@ T {replica loop} -40 720 0 0 0.5 0.5 {}
 T {loop closes through the replica driver} 700 1410 0 0 0.25 0.25 {}
 T {0.5 pF, the quarter-scale replica nodes are slow} 700 1440 0 0 0.25 0.25 {}
 T {sense as for one unit} 190 1050 0 0 0.25 0.25 {}
-T {held on} 670 1365 0 0 0.25 0.25 {}
+T {off until ready, so the loop cannot wind up} 670 1365 0 0 0.25 0.25 {}
+T {holds the replica integrator at the replica-diode preset until ready} 1140 1180 0 0 0.25 0.25 {}
+T {2 um: about 2 kohm, sets vpark_ota in under 2 ns} 1140 1210 0 0 0.25 0.25 {}
 T {10 uA into pmos bias} 1060 1200 0 0 0.25 0.25 {}
 T {follower tail copies} 1540 795 0 0 0.25 0.25 {}
 T {follower inside the replica loop} 1540 1250 0 0 0.25 0.25 {}
@@ -222,6 +224,8 @@ N 480 1160 800 1160 {lab=ota_tail_r}
 N 640 1160 640 1190 {lab=ota_tail_r}
 N 640 1250 640 1280 {lab=ota_foot_r}
 N 1000 990 1000 1030 {lab=vpark_ota}
+N 1100 1030 1100 1070 {lab=vpark_ota}
+N 1100 1130 1100 1160 {lab=vpre}
 N 800 1030 1480 1030 {lab=vpark_ota}
 N 1220 840 2800 840 {lab=vdd}
 N 1220 840 1220 870 {lab=vdd}
@@ -574,7 +578,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 620 1310 0 0 {name=MORE body=vss W=2 L=0.15 nf=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 1310 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 600 1310 0 0 {name=l70 lab=rdy}
 C {lab_pin.sym} 640 1360 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 960 2 1 {name=CCR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_wire.sym} 1240 1030 0 0 {name=l72 lab=vpark_ota}
@@ -641,3 +645,12 @@ C {lab_wire.sym} 2440 1100 0 0 {name=l83 lab=buf_mirror_b}
 C {lab_wire.sym} 2470 1220 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 960 2 1 {name=CRES model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 1090 0 1 {name=l85 lab=vpark_buf}
+C {sky130_fd_pr/nfet3_01v8.sym} 1080 1100 0 0 {name=MRH body=vss W=2 L=0.15 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1100 0 0 {name=l86 lab=rdyb}
+C {lab_pin.sym} 1100 1160 0 0 {name=l87 lab=vpre}
+C {ipin.sym} -400 260 0 0 {name=p24 lab=rdy}
+C {ipin.sym} -400 300 0 0 {name=p25 lab=rdyb}
+C {ipin.sym} -400 340 0 0 {name=p26 lab=vpre}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 360 {}
+B 4 -100 -20 100 420 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.25 0.25 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
@@ -79,3 +79,12 @@ T {ig_d} 95 54 0 1 0.2 0.2 {}
 B 5 137.5 77.5 142.5 82.5 {name=vpark dir=out}
 L 7 100 80 140 80 {}
 T {vpark} 95 74 0 1 0.2 0.2 {}
+B 5 -142.5 357.5 -137.5 362.5 {name=rdy dir=in}
+L 7 -140 360 -100 360 {}
+T {rdy} -95 354 0 0 0.2 0.2 {}
+B 5 -142.5 377.5 -137.5 382.5 {name=rdyb dir=in}
+L 7 -140 380 -100 380 {}
+T {rdyb} -95 374 0 0 0.2 0.2 {}
+B 5 -142.5 397.5 -137.5 402.5 {name=vpre dir=in}
+L 7 -140 400 -100 400 {}
+T {vpre} -95 394 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ crdy rdy vss 10f
 vsf sf 0 {vdd}
 rsf sf vddf 0.5
 rpf pdf 0 100
-xf vddf 0 vsspf pdf vtailf vcasf vincmf vbotaf irepf rdyf ebeseg_bias
+xf vddf 0 vsspf pdf vtailf vcasf vincmf vbotaf irepf rdyf vpref rdybf ebeseg_bias
 rgf vsspf 0 0.1
 xlf vddf 0 vsspf vtailf vcasf vincmf vbotaf irepf rdyf biasload
 .nodeset v(xf.vpb)={vdd-1.15} v(xf.vgn)=0.75 v(xf.vst)=0 v(xf.vpc)={vdd-1.15}
@@ -30,7 +30,7 @@ xlf vddf 0 vsspf vtailf vcasf vincmf vbotaf irepf rdyf biasload
 vsa sa 0 pwl(0 0 10n {vdd})
 rsa sa vdda 0.5
 rpa pda 0 100
-xa vdda 0 vsspa pda vtaila vcasa vincma vbotaa irepa rdya ebeseg_bias
+xa vdda 0 vsspa pda vtaila vcasa vincma vbotaa irepa rdya vprea rdyba ebeseg_bias
 rga vsspa 0 0.1
 xla vdda 0 vsspa vtaila vcasa vincma vbotaa irepa rdya biasload
 
@@ -38,7 +38,7 @@ xla vdda 0 vsspa vtaila vcasa vincma vbotaa irepa rdya biasload
 vsb sb 0 pwl(0 0 10u {vdd})
 rsb sb vddb 0.5
 rpb pdb 0 100
-xb vddb 0 vsspb pdb vtailb vcasb vincmb vbotab irepb rdyb ebeseg_bias
+xb vddb 0 vsspb pdb vtailb vcasb vincmb vbotab irepb rdyb vpreb rdybb ebeseg_bias
 rgb vsspb 0 0.1
 xlb vddb 0 vsspb vtailb vcasb vincmb vbotab irepb rdyb biasload
 
@@ -47,7 +47,7 @@ vsc sc 0 {vdd}
 rsc sc vddc 0.5
 vpc pcs 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 rpc pcs pdc 100
-xc vddc 0 vsspc pdc vtailc vcasc vincmc vbotac irepc rdyc ebeseg_bias
+xc vddc 0 vsspc pdc vtailc vcasc vincmc vbotac irepc rdyc vprec rdybc ebeseg_bias
 rgc vsspc 0 0.1
 xlc vddc 0 vsspc vtailc vcasc vincmc vbotac irepc rdyc biasload
 

@@ -6,7 +6,7 @@ rsup sup vdd 0.5
 * bias leaf supplies vtail and rdy
 vpd pds 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0)
 rpd pds pd 200
-xbias vdd 0 0 pd vtail vcas vincm vbota irep rdy ebeseg_bias
+xbias vdd 0 0 pd vtail vcas vincm vbota irep rdy vpre rdyb ebeseg_bias
 xtails dtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 m=29
 vdtail dtail 0 0.4
 xrcas rtop vcas rmid 0 sky130_fd_pr__nfet_01v8 W=3.125 L=0.15 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 nrd=0.093 nrs=0.093

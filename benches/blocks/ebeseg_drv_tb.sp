@@ -23,6 +23,13 @@ cbota vbota 0 1p
 vrefsrc vref_src 0 {vrefv}
 rref vref_src vref 20k
 vincmsrc vincm_src 0 {vincmv}
+* loops ready, replica preset off
+vrdy rdy_src 0 {vdd}
+rrdy rdy_src rdy 1k
+vrdyb rdyb_src 0 0
+rrdyb rdyb_src rdyb 1k
+vpresrc vpre_src 0 0.7
+rpre vpre_src vpre 10k
 rincm vincm_src vincm 10k
 
 * controls, low ens is on, park falls 1 ns after ens
@@ -52,7 +59,7 @@ xsrc src_p src_n rfin_p rfin_n ebeseg_rfsrc
 xdrv vdd_drv 0 rfin_p rfin_n vincm vtail ens_a ens_b ens_c ens_d ig_a ig_b ig_c ig_d vpark
 + ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n gr_p gr_n ebeseg_drv
 xcmfb vdd_c 0 vref vbota park_a park_b park_c park_d
-+ fa_p fa_n fb_p fb_n fc_p fc_n fd_p fd_n fr_p fr_n ig_a ig_b ig_c ig_d vpark ebeseg_cmfb
++ fa_p fa_n fb_p fb_n fc_p fc_n fd_p fd_n fr_p fr_n ig_a ig_b ig_c ig_d vpark rdy rdyb vpre ebeseg_cmfb
 
 * loop breaks between driver outputs and sense inputs, closed except in the loop-gain run
 .subckt loopbreak out sense inj lbrk=1e-15 cinj=1e-21

@@ -58,3 +58,41 @@ after the power-down release in S1 was still moving 12 ns after D's edge at
 tt. At ss_cold one section's common mode still sat near 0.28 V 25 ns after
 that turn-on, and the envelope was still rising 40 ns after it, so no figure
 could be read. The cause is not found yet; the rows stay in the pending list.
+
+The cause at ss_cold was the replica loop winding up while the tails came up
+after the release (design note "Replica loop wind-up during a wake"). With
+the loop held at a preset until rdy, the eighth attempt, the record can be read
+at every corner. These figures come from ``signoff sim signoff/ebeseg.toml
+toggle --corner tt`` and from hand runs of the same deck on the extracted
+blocks at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After the wake
+     - From rest
+     - Single toggles
+   * - tt
+     - 6.90 ns
+     - 4.24 ns
+     - 2.70 to 4.37 ns
+   * - ss_cold
+     - 11.85 ns, still creeping
+     - 7.13 ns
+     - 3.52 to 6.96 ns
+   * - ff_hot
+     - 4.00 ns
+     - 3.87 ns
+     - 1.43 to 4.03 ns
+
+The after-wake turn-on at tt starts with the common modes of B, C and D rising
+more slowly than from rest, then overshoots by 3% before it settles. Its
+parked gates are within 20 mV of their level, and a hand run that waits 300 ns
+instead of 200 ns after the release gives the same 7.7 ns (read against the
+last 9 ns of a 35 ns record), so the difference does not come from the wake
+itself. A likely part is the replica loop's level: the parked gates settle
+about 10 mV above the gate level that the sections hold once on under
+full-code drive (0.729 against 0.719 V at tt), and the replica driver runs at
+dc. At ss_cold the envelope takes 3.0 to 4.3 ns from
+the control edge to half its step, of the 6 ns allowed. The rows stay open with these figures.

@@ -35,16 +35,17 @@ simulate their extracted layouts (capacitance only) with the other three
 leaves as schematics. Each drawn block also passes one row of its own in
 signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-The extracted column is the clean-clone run of `bash .ci/run` on the commit
-before this one (42 min wall, 282 CPU min on 8 cores): `signoff run
+The extracted column is the clean-clone run of `bash .ci/run` on an earlier
+commit (run D: 42 min wall, 282 CPU min on 8 cores): `signoff run
 signoff/ebeseg.toml`, worst over tt, ss_cold and ff_hot and, for the mismatch
-row, over 20 fixed-seed samples at tt. Its toggle records at tt and ss_cold
-could not be read (still moving at the end of an event window); the toggle
-figures are that run's waveforms read again by the envelope reader as it now
-stands, which counts such an event as not settled within its window. The
-schematic column comes from hand runs of the same decks in plain ngspice on
-the schematic of this version, at the corners named; a dash means the row was
-not run on this version's schematic. Rows of the envelope model, the
+row, over 20 fixed-seed samples at tt. The toggle and wake rows come from this
+version, after the replica loop's wind-up during a wake was fixed (design note
+"Replica loop wind-up during a wake"): `signoff sim signoff/ebeseg.toml toggle
+--corner tt` and `wake --corner tt`, and hand runs of the same decks at
+ss_cold and ff_hot on the previous extraction of the blocks, with the change
+added to a copy of its netlist. The schematic column comes from hand runs of
+the same decks in plain ngspice on the schematic at the corners named; a dash
+means the row was not run on the schematic. Rows of the envelope model, the
 controller and its flow are not built yet and are listed in `signoff/pending`,
 with the rest of what fails. The whole run ends in SIGNOFF OPEN, and only
 SIGNOFF PASS is signed off.
@@ -57,10 +58,10 @@ SIGNOFF PASS is signed off.
 | gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
 | gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.41 to 6.31 | met |
 | backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
-| envelope_settling | at most 6 ns | - | 11.87 (tt, after the wake), no reading at ss_cold, 1.4 to 4.1 (ff_hot) | missed, pending |
-| cm_settling | at most 10 ns | - | 11.87 (tt, after the wake), no reading at ss_cold, 2.6 to 4.1 (ff_hot) | missed, pending |
-| successive_turn_on (own row) | at most 6 ns | - | 11.87 after the wake and 4.26 from rest (tt), no reading at ss_cold, 4.13 and 3.88 (ff_hot) | missed, pending |
-| wake | at most 200 ns | - | 83 to 158 (ss_cold) | met |
+| envelope_settling | at most 6 ns | - | 6.90 (tt, after the wake), 11.85 (ss_cold, after the wake), 3.52 to 6.96 (ss_cold, single toggles), 1.43 to 4.03 (ff_hot) | missed, pending |
+| cm_settling | at most 10 ns | - | 2.75 to 6.56 (tt), up to 8.82 (ss_cold), up to 4.13 (ff_hot) | met |
+| successive_turn_on (own row) | at most 6 ns | - | 6.90 after the wake and 4.24 from rest (tt), 11.85 and 7.13 (ss_cold), 4.00 and 3.87 (ff_hot) | missed, pending |
+| wake | at most 200 ns | - | 109 (tt), 140 (ss_cold) | met |
 | power at full code (tt) | at most 50 mW | 47.2 | 47.43 | met |
 | cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.18 | met |
 | cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.28 to 77.23 | met |
@@ -68,11 +69,11 @@ SIGNOFF PASS is signed off.
 | stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.74 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | 1280 (tt), 1012 (ff_hot) | missed, stretch |
+| skew (stretch) | at most 100 ps | - | 1097 (tt), 1287 (ss_cold), 1004 (ff_hot) | missed, stretch |
 | im3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | not built |
 
 Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
-bench's final level there is 2.98 dBm. The crossings that came out worst in
+bench's final level there is 2.96 dBm (`signoff sim`, wake at tt). The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
@@ -85,6 +86,11 @@ The main job, the whole amplifier at the typical corner:
 The layouts of the three drawn blocks, into build/layout:
 
     make layout
+
+The layout plots in doc/ are generated from these layouts by
+tools/layout_png.py, in the kit's layer colours, and are redrawn with:
+
+    make plots
 
 The tests, which CI runs through `.ci/run`:
 
@@ -105,7 +111,7 @@ simulated from their extracted layouts.
 | ngspice | every simulation |
 | xschem | leaf schematics to SPICE |
 | Magic | layouts of the drawn blocks, from one script each; DRC and extraction (through signoff) |
-| netgen, KLayout | LVS and the kit's DRC deck, through signoff |
+| netgen, KLayout | LVS and the kit's DRC deck, through signoff; KLayout also draws the layout plots |
 | Python 3 with NumPy, pytest | the envelope reader and its tests |
 
 The SKY130 PDK is expected under `$PDK_ROOT` (default `/opt/pdk`), with its
@@ -121,7 +127,7 @@ models and sky130_fd_sc_hd cells.
 | spice/ | ebeseg_core, the leaves wired as one amplifier |
 | benches/ | ngspice decks of the sign-off benches; lib/ holds the board, package and source models |
 | benches/blocks/ | block benches used while sizing a leaf (`make blocks`) |
-| tools/ | the envelope reader and netlist checks |
+| tools/ | the envelope reader, netlist checks and the layout plotter |
 | tests/ | tests of the envelope reader; faults/ holds the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | design review findings, design notes, failure notes and the layout plots |
