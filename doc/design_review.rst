@@ -173,8 +173,9 @@ their fixes follow; figures come from the run named in the last column. Run A
 is ``signoff run signoff/ebeseg.toml`` in a clean clone of the commit that drew
 the three blocks, on their extracted layouts, before the replica loop's
 compensation was raised; run D is ``bash .ci/run`` in a clean clone of the
-commit after it; hand runs are the sign-off decks run in plain ngspice
-on the schematic at the corner named.
+commit after it; run E is ``bash .ci/run`` in a clean clone of the commit
+that added the replica loop's preset; hand runs are the sign-off decks run in
+plain ngspice on the schematic at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +263,9 @@ on the schematic at the corner named.
        in S1 was still moving 12 ns after D's edge at tt, and at ss_cold the
        record couldn't be read. The cause was the replica loop winding up
        during the wake (design note "Replica loop wind-up during a wake");
-       with its fix, 6.90 ns at tt (toggle, ``signoff sim`` at tt), 11.85 ns
-       at ss_cold and 4.00 ns at ff_hot (hand runs), still open in the
-       pending list; tests of the envelope reader, which pass
+       with its fix, run E reads 6.90 ns at tt, 11.85 ns at ss_cold and
+       4.00 ns at ff_hot, still open in the pending list; tests of the
+       envelope reader, which pass
    * - 21
      - The replica loop's margin was printed under a name no row read, and
        every margin was taken all-on.
@@ -295,6 +296,7 @@ on the schematic at the corner named.
        reads the envelope 0.15% low at 8 ps and 0.42% low at 12 ps, and its
        settling time the same to 0.01 ns. The reader drops the repeated last
        time point that ngspice writes at the coarser step.
-     - run D took 42 min wall and 282 CPU minutes on 8 cores; single runs
-       of the toggle bench now take 5.3 to 6.0 CPU minutes a corner and of
-       the wake bench 4.4 (tt and ss_cold, one at a time beside other runs)
+     - run D took 42 min wall and 282 CPU minutes on 8 cores; run E, the
+       clean-clone run of ``bash .ci/run`` after the change, took 10 min 10 s
+       wall and 70.7 CPU minutes (69 min 44 s user, 1 min 2 s system) on 8
+       cores, so a 2-core machine needs about 35 to 40 minutes

@@ -64,7 +64,8 @@ after the release (design note "Replica loop wind-up during a wake"). With
 the loop held at a preset until rdy, the eighth attempt, the record can be read
 at every corner. These figures come from ``signoff sim signoff/ebeseg.toml
 toggle --corner tt`` and from hand runs of the same deck on the extracted
-blocks at ss_cold and ff_hot.
+blocks at ss_cold and ff_hot. Run E, the clean-clone run of ``bash .ci/run``
+on this version, read the same figures to within 0.02 ns.
 
 .. list-table::
    :header-rows: 1

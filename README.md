@@ -35,45 +35,41 @@ simulate their extracted layouts (capacitance only) with the other three
 leaves as schematics. Each drawn block also passes one row of its own in
 signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-The extracted column is the clean-clone run of `bash .ci/run` on an earlier
-commit (run D: 42 min wall, 282 CPU min on 8 cores): `signoff run
-signoff/ebeseg.toml`, worst over tt, ss_cold and ff_hot and, for the mismatch
-row, over 20 fixed-seed samples at tt. The toggle and wake rows come from this
-version, after the replica loop's wind-up during a wake was fixed (design note
-"Replica loop wind-up during a wake"): `signoff sim signoff/ebeseg.toml toggle
---corner tt` and `wake --corner tt`, and hand runs of the same decks at
-ss_cold and ff_hot on the previous extraction of the blocks, with the change
-added to a copy of its netlist. The schematic column comes from hand runs of
-the same decks in plain ngspice on the schematic at the corners named; a dash
-means the row was not run on the schematic. Rows of the envelope model, the
-controller and its flow are not built yet and are listed in `signoff/pending`,
-with the rest of what fails. The whole run ends in SIGNOFF OPEN, and only
-SIGNOFF PASS is signed off.
+The extracted column is run E, the clean-clone run of `bash .ci/run` on the
+commit that added the replica loop's preset (10 min 10 s wall, 70.7 CPU min on
+8 cores): `signoff run signoff/ebeseg.toml`, worst over tt, ss_cold and
+ff_hot and, for the mismatch row, over 20 fixed-seed samples at tt. The
+schematic column comes from hand runs of the same decks in plain ngspice on
+the schematic at the corners named, on earlier versions; a dash means the row
+was not run on the schematic. Rows of the envelope model, the controller and
+its flow are listed in `signoff/pending` until they are built, with the rest
+of what fails. The whole run ends in SIGNOFF OPEN, and only SIGNOFF PASS is
+signed off.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
 | function_tt, function: adjacent state pairs stepping | at least 3 | 3 (tt) | 3 at every corner | met |
-| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.42 to 0.71 (ss_cold) | met |
-| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.52 to 0.85 (ss) | met |
+| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.42 to 0.72 (ss_cold) | met |
+| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.53 to 0.85 (ss) | met |
 | gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
-| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.41 to 6.31 | met |
+| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.33 to 6.31 | met |
 | backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
-| envelope_settling | at most 6 ns | - | 6.90 (tt, after the wake), 11.85 (ss_cold, after the wake), 3.52 to 6.96 (ss_cold, single toggles), 1.43 to 4.03 (ff_hot) | missed, pending |
-| cm_settling | at most 10 ns | - | 2.75 to 6.56 (tt), up to 8.82 (ss_cold), up to 4.13 (ff_hot) | met |
+| envelope_settling | at most 6 ns | - | 2.70 to 6.90 (tt, 6.90 after the wake), 3.52 to 11.85 (ss_cold, 11.85 after the wake, still creeping), 1.43 to 4.03 (ff_hot) | missed, pending |
+| cm_settling | at most 10 ns | - | 2.59 to 8.78 (ss_cold) | met |
 | successive_turn_on (own row) | at most 6 ns | - | 6.90 after the wake and 4.24 from rest (tt), 11.85 and 7.13 (ss_cold), 4.00 and 3.87 (ff_hot) | missed, pending |
-| wake | at most 200 ns | - | 109 (tt), 140 (ss_cold) | met |
-| power at full code (tt) | at most 50 mW | 47.2 | 47.43 | met |
-| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.18 | met |
-| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.28 to 77.23 | met |
-| bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.994 to 100 | met |
-| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.74 | met |
+| wake | at most 200 ns | - | 82 to 140 (ss_cold) | met |
+| power at full code (tt) | at most 50 mW | 47.2 | 47.47 | met |
+| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.24 | met |
+| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.29 to 77.29 | met |
+| bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.995 to 100 | met |
+| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.69 to 1.74 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | 1097 (tt), 1287 (ss_cold), 1004 (ff_hot) | missed, stretch |
+| skew (stretch) | at most 100 ps | - | 1004 to 1287 (ss_cold) | missed, stretch |
 | im3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | not built |
 
 Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
-bench's final level there is 2.96 dBm (`signoff sim`, wake at tt). The crossings that came out worst in
+bench's final level there is 2.96 dBm in run E. The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
