@@ -1,21 +1,76 @@
 Segment controller
 ==================
 
-ebeseg_ctrl is synchronous SystemVerilog logic on the 160 MHz baseband clock.
-It is not built yet, so this page holds the rules it must meet.
+ebeseg_ctrl is synchronous SystemVerilog logic on the 160 MHz baseband clock
+(rtl/ebeseg_ctrl.sv). It takes the baseband samples, picks the amplifier state
+from their magnitude, doubles the samples once for every halving of the
+amplifier gain, and drives the section enables phi1 to phi3 with a delay that
+matches the DAC and upconverter. Every register has an asynchronous reset, and
+the only falling-edge register is the half-cycle stage of phi.
 
-Function
---------
+Ports
+-----
 
-The controller takes signed 12-bit i and q with a magnitude of at most full
-scale. It compares i^2 + q^2 with the squares of the three thresholds (1/2,
-1/4 and 1/8 of full scale), which is a leading-one detection on the squared
-magnitude, and picks the state. It moves up a state as soon as the magnitude
-reaches a threshold and down only once the magnitude has fallen below 15/16 of
-it, so that a magnitude sitting on a threshold cannot toggle a section every
-sample. i and q are shifted left by 0 to 3 places to restore the chain gain.
-The shift is exact and cannot overflow, because the state is never below the
-one the magnitude needs.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 160 MHz baseband clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - en
+     - in
+     - 1
+     - amplifier enable
+   * - i_in, q_in
+     - in
+     - 12
+     - baseband samples, two's complement, magnitude at most full scale
+       (2047)
+   * - align
+     - in
+     - 3
+     - delay of phi against the samples in whole cycles, 0 to 7
+   * - half
+     - in
+     - 1
+     - adds half a cycle by launching phi from the falling clock edge
+   * - i_out, q_out
+     - out
+     - 12
+     - samples shifted left by the state's shift, two's complement,
+       saturating at +-2047
+   * - phi1, phi2, phi3
+     - out
+     - 1 each
+     - enables of sections B, C and D
+   * - pd
+     - out
+     - 1
+     - power-down to the core, the registered complement of en
+
+The sample ports are declared without the signed keyword, because
+OpenROAD's netlist reader refuses a signed port in the synthesised top. They
+are read and written as two's complement.
+
+States
+------
+
+The controller compares i^2 + q^2 with the squares of three thresholds at 1/2,
+1/4 and 1/8 of full scale (1024, 512 and 256). This is a leading-one detection
+on the squared magnitude. A section turns on in the sample whose magnitude
+reaches its threshold, and turns off only once the magnitude falls below
+15/16 of it (960, 480 and 240), so that a magnitude sitting on a threshold
+can't toggle a section every sample. Each section keeps its own hysteresis,
+so the state can move by several steps in one sample, in either direction.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +78,165 @@ one the magnitude needs.
    * - State
      - phi1 phi2 phi3
      - Shift
-     - Magnitude
+     - On at magnitude
+     - Left below magnitude
    * - S8
      - 1 1 1
      - 0
-     - 1/2 FS and above
+     - 1024
+     - 960
    * - S4
      - 1 1 0
      - 1
-     - 1/4 to 1/2 FS
+     - 512
+     - 480
    * - S2
      - 1 0 0
      - 2
-     - 1/8 to 1/4 FS
+     - 256
+     - 240
    * - S1
      - 0 0 0
      - 3
-     - below 1/8 FS
+     - (below 256)
+     -
+
+The shift is exact and cannot overflow for samples within full scale,
+because the state is never below the one that the magnitude needs. A sample
+component of -2048 is outside full scale and is saturated to -2047, as is any
+shifted result beyond +-2047.
+
+Pipeline and latency
+--------------------
+
+A sample captured by rising edge n leaves at i_out and q_out on rising edge
+n + 6, a latency of six cycles (37.5 ns). The squared magnitude is built over
+four stages, so that no stage holds more than one short product or one adder.
+Every threshold lies at or below 1024, so a component of 1024 or more only
+sets a flag that turns every section on, and the smaller magnitudes are
+squared in 5-bit halves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge
+     - Registered
+   * - n
+     - input samples
+   * - n + 1
+     - magnitudes of i and q, flag for 1024 or more
+   * - n + 2
+     - squares of the 5-bit halves and their cross products
+   * - n + 3
+     - sums of the squares and of the cross products
+   * - n + 4
+     - squared magnitude (21 bits)
+   * - n + 5
+     - threshold comparisons
+   * - n + 6
+     - state, shifted samples, phi at align = 0
 
 Alignment
 ---------
 
 phi and the shifted samples leave on the same clock edge, and phi is then
-delayed to match the latency of the DAC and upconverter. That latency need
-not be a whole number of 6.25 ns cycles. With whole-cycle steps alone, a
-latency of 2.5 cycles leaves phi 3.1 ns early or late. A hand estimate, not
-yet simulated, puts that at about -29 dBc of IM3 for two tones 10 MHz apart,
-or about -27 dBc with the compression of the output stage added, against the
-specification's -28 dBc.
+delayed by align whole cycles to match the latency of the DAC and
+upconverter. That latency need not be a whole number of 6.25 ns cycles. With
+whole-cycle steps alone, a latency of 2.5 cycles leaves phi 3.1 ns early or
+late, which a hand estimate (not yet simulated) puts at about -29 dBc of IM3
+for two tones 10 MHz apart, or about -27 dBc with the compression of the
+output stage added, against the specification's -28 dBc.
 
-The alignment therefore has a half-cycle step: align[2:0] sets whole cycles,
-and a further bit launches phi from the falling clock edge. The worst
-remaining timing error is then a quarter cycle (1.56 ns). The im3 run of the
-model is to be made with that worst fractional latency, and the datasheet is
-to state the permitted latency error.
+With half set, phi is launched from the falling edge that follows, half a
+cycle later. phi therefore changes align x 6.25 ns, plus 3.125 ns with half
+set, after the samples that it belongs to. The worst remaining timing error
+is a quarter cycle (1.56 ns). The im3 run of the model is to be made with
+that worst fractional latency, and the datasheet is to state the permitted
+latency error. align and half are meant to be set while the amplifier is
+powered down. A change while it runs can drop or repeat one state of phi.
 
-pd is registered from an enable input.
+Reset and power-down
+--------------------
+
+While rst_n is low every output is known: pd is high, phi is S1 (all low)
+and both samples are zero. S1 is chosen because it is the state that the
+zero samples need, and because it keeps sections B, C and D off when pd is
+released, so that only section A wakes with the bias. After reset the
+pipeline holds zeros, so phi stays at S1 until the first sample has passed
+through. pd follows en one clock edge later. The controller keeps running
+while pd is high, and the core gates phi with pd.
+
+Verification
+------------
+
+The controller is judged by two testbenches in Icarus Verilog, run by
+``make logic`` and by the logic bench of ``signoff sim signoff/ebeseg.toml
+logic``. The self-checking testbench (tb/ebeseg_ctrl_tb.sv) checks every
+output sample against a reference model of the rules above, and runs the
+directed cases below. Its envelope check passes the outputs through a stand-in
+for the envelope model that applies each state's nominal gain (1, 1/2, 1/4
+and 1/8 from S8 down) and requires the input sample back exactly. The
+envelope model is to take the stand-in's place, with its ports, a scale and a
+tolerance. The reset test (tb/ebeseg_ctrl_reset_tb.sv) drives every input
+unknown or random before and during a reset asserted mid-cycle, and counts
+every output bit that is x or z at each cycle from the reset on, 300 cycles
+past its release with known inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+   * - every sample
+     - i_out, q_out, phi and pd against the reference model, and the
+       envelope against the input sample
+   * - thresholds crossed
+     - each threshold approached, crossed and left along both axes and
+       signs, at threshold - 1, threshold, 15/16 threshold + 1,
+       15/16 threshold and 15/16 threshold - 1, and each 15/16 point off
+       the axes on a 3-4-5 triangle, (-144, 192) for 240
+   * - magnitude on a threshold
+     - 2000 samples within 1/32 of each threshold, at random phase, change
+       the state exactly once
+   * - full scale and beyond
+     - +-2047 on each axis, -2048 on each axis and on both, and 2047 on
+       both, saturating where beyond full scale
+   * - x2 exactness
+     - 2000 random samples inside each state's band, fixed seed, with
+       i_out and q_out equal to the input shifted by the state's shift
+   * - reset in a packet
+     - outputs known and correct in reset, and correct after it
+   * - alignment
+     - phi edges against the sample edges in simulation time, rising and
+       falling, at each align code with half clear and set
+   * - enable
+     - pd against en over 200 random cycles
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - logic.failures
+     - 0 of 95548 checks
+     - 0
+   * - logic.unknown_outputs
+     - 0 over 311 cycles
+     - 0
+
+The results come from ``signoff sim signoff/ebeseg.toml logic``. The planted
+fault fault_logic shifts S1 samples two places instead of three. Run by hand
+on a patched copy, the testbench reported 8292 failed checks and the reset
+test none.
+
+Implementation
+--------------
+
+The stock sky130hd synthesis maps adders to chains of full-adder cells
+(ADDER_MAP_FILE), which are slow at the slow library corner. The controller
+was synthesised with the stock flow and timed in OpenROAD on
+sky130_fd_sc_hd__ss_100C_1v60 with a 5% late derate, without placement and
+after gate sizing. It missed 160 MHz by 2.9 ns in the squared-magnitude
+adder. With the full-adder map left out, the same run gave 0.37 ns of slack.
+The flow should therefore synthesise without that map.

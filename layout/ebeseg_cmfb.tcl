@@ -66,9 +66,9 @@ proc makecell {model args} {
     return $made($key)
 }
 
-proc place {name cell x y} {
+proc place {name cell x y {turn ""}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [g $x] [g $y]
+    getcell $cell {*}$turn child 0 0 parent [g $x] [g $y]
     identify $name
 }
 
@@ -143,6 +143,7 @@ set y_vbota 17.25
 set y_tail 19.2
 set y_vss1 20.985
 set y_vref 21.75
+set y_bleed 21.8
 set y_parkb 22.45
 set y_pair 24.6
 set y_vss2 26.075
@@ -163,8 +164,8 @@ set pitch_res 0.83
 # one loop: sense resistors, 5T OTA and compensation cap, and in a section
 # the park switch and its inverter, in the replica the preset switch
 proc section {s cx order cap} {
-    global y_gn y_gp y_res y_vbota y_tail y_vss1 y_vref y_parkb y_pair \
-        y_vss2 y_vpark y_pmos y_vdd y_ota y_cap y_top pitch_res
+    global y_gn y_gp y_res y_vbota y_tail y_vss1 y_vref y_bleed y_parkb \
+        y_pair y_vss2 y_vpark y_pmos y_vdd y_ota y_cap y_top pitch_res
     set S [string toupper $s]
 
     # sense resistors, p and n interleaved in common centroid, a dummy at each end
@@ -255,6 +256,22 @@ proc section {s cx order cap} {
     }
     rect nwell [expr {[at XMO${S}D x] - 1.155}] [at XMO${S}D bot] \
         [expr {[at XMO${S}O x] + 1.155}] [at XMO${S}D top]
+
+    # mirror bleed, upright in the gap left of the pair.  Turned 90, the cell
+    # has its gate strip and ring metal on the right, the drain at the top.
+    # The source drops to vss1 on its own because ring metal on a second,
+    # adjoining side leaves a corner that fails mcon spacing.
+    set xk [expr {$cx - 3.8}]
+    set xd [expr {$xk - 0.155}]
+    set cell [makecell nfet_01v8 w 0.42 l 8 nf 1 guard 1 topc 1 botc 0 \
+        viagt 100 viagb 0]
+    place XMO${S}K $cell $xk $y_bleed 90
+    v1 $xd [expr {$y_bleed + 4.145}]
+    hwire m2 $xd [at XMO${S}S l] [expr {$y_bleed + 4.145}]
+    drop [expr {$xk + 0.33}] [expr {$y_bleed - 3.6}] $y_vbota
+    drop $xd [expr {$y_bleed - 4.145}] $y_vss1
+    v1 [expr {$xk + 0.84}] $y_vss1
+    v2 [expr {$xk + 0.84}] $y_vss1
 
     # output: a section's injector gate, or vpark_ota in the replica loop
     set xo [expr {$cx + 2.4}]

@@ -279,6 +279,18 @@ N 5820 430 5820 450 {lab=vdd}
 N 5820 610 5820 630 {lab=vss}
 N 640 1340 640 1360 {lab=vss}
 N 1220 1160 1220 1180 {lab=vss}
+T {0.25 uA bleed keeps a parked OTA's mirror near its level} 160 540 0 0 0.25 0.25 {}
+T {bleed as in the sections, so every loop keeps the same offset} 100 1340 0 0 0.25 0.25 {}
+N 360 420 360 440 {lab=ota_mirror_a}
+N 360 500 360 520 {lab=vss}
+N 1960 420 1960 440 {lab=ota_mirror_b}
+N 1960 500 1960 520 {lab=vss}
+N 3560 420 3560 440 {lab=ota_mirror_c}
+N 3560 500 3560 520 {lab=vss}
+N 5160 420 5160 440 {lab=ota_mirror_d}
+N 5160 500 5160 520 {lab=vss}
+N 360 1220 360 1240 {lab=ota_mirror_r}
+N 360 1300 360 1320 {lab=vss}
 C {iopin.sym} -400 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 180 0 0 {name=p3 lab=vref}
@@ -654,3 +666,38 @@ C {lab_pin.sym} 1100 1160 0 0 {name=l87 lab=vpre}
 C {ipin.sym} -400 260 0 0 {name=p24 lab=rdy}
 C {ipin.sym} -400 300 0 0 {name=p25 lab=rdyb}
 C {ipin.sym} -400 340 0 0 {name=p26 lab=vpre}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 470 0 0 {name=MOAK body=vss W=0.42 L=8 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 420 0 0 {name=l88 lab=ota_mirror_a}
+C {lab_pin.sym} 320 470 0 0 {name=l89 lab=vbota}
+C {lab_pin.sym} 360 520 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 1940 470 0 0 {name=MOBK body=vss W=0.42 L=8 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 420 0 0 {name=l91 lab=ota_mirror_b}
+C {lab_pin.sym} 1920 470 0 0 {name=l92 lab=vbota}
+C {lab_pin.sym} 1960 520 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 3540 470 0 0 {name=MOCK body=vss W=0.42 L=8 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3560 420 0 0 {name=l94 lab=ota_mirror_c}
+C {lab_pin.sym} 3520 470 0 0 {name=l95 lab=vbota}
+C {lab_pin.sym} 3560 520 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 5140 470 0 0 {name=MODK body=vss W=0.42 L=8 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5160 420 0 0 {name=l97 lab=ota_mirror_d}
+C {lab_pin.sym} 5120 470 0 0 {name=l98 lab=vbota}
+C {lab_pin.sym} 5160 520 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 340 1270 0 0 {name=MORK body=vss W=0.42 L=8 nf=1 mult=1
+ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1220 0 0 {name=l100 lab=ota_mirror_r}
+C {lab_pin.sym} 320 1270 0 0 {name=l101 lab=vbota}
+C {lab_pin.sym} 360 1320 0 0 {name=l102 sig_type=std_logic lab=vss}

@@ -88,12 +88,48 @@ on this version, read the same figures to within 0.02 ns.
      - 1.43 to 4.03 ns
 
 The after-wake turn-on at tt starts with the common modes of B, C and D rising
-more slowly than from rest, then overshoots by 3% before it settles. Its
-parked gates are within 20 mV of their level, and a hand run that waits 300 ns
-instead of 200 ns after the release gives the same 7.7 ns (read against the
-last 9 ns of a 35 ns record), so the difference does not come from the wake
-itself. A likely part is the replica loop's level: the parked gates settle
-about 10 mV above the gate level that the sections hold once on under
-full-code drive (0.729 against 0.719 V at tt), and the replica driver runs at
-dc. At ss_cold the envelope takes 3.0 to 4.3 ns from
-the control edge to half its step, of the 6 ns allowed. The rows stay open with these figures.
+more slowly than from rest, then overshoots by 3% before it settles. A hand run
+that waits 300 ns instead of 200 ns after the release gives the same 7.7 ns
+(read against the last 9 ns of a 35 ns record), so the wake itself is done by
+then. A hand run of the toggle deck at tt with the loops' inner nodes saved
+shows two differences between the turn-on after the wake and the one from rest
+(B's park release, 0.5 ns after its edge, in each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, just before the release
+     - After the wake
+     - From rest
+   * - Parked gates (vpark_buf)
+     - 0.737 V
+     - 0.722 V
+   * - B's OTA mirror node
+     - 1.455 V
+     - 1.038 V
+
+The replica loop holds the parked gates 15 mV above the level that the
+sections settle at under full-code drive. From rest, the sections that have
+just parked share their gate charge with the reservoir and pull it to their
+own level. And a section's OTA, whose tail is off while it is parked, lets its
+mirror node drift towards vdd over a long park; after the release that node
+needs about 1 ns more to come down before the loop acts. Both lie in the drawn
+loop and driver blocks.
+
+The ninth attempt gives every loop's OTA, the replica's included, a bleed of
+about 0.25 uA from its mirror node (an nfet_01v8, 0.42 um by 8 um, on vbota),
+so a parked OTA's mirror stays near its level; the same bleed in every loop
+keeps their small offsets alike. With it, ``signoff sim signoff/ebeseg.toml
+toggle --corner tt`` reads every event within 5.00 ns, the turn-on after the
+wake included, and hand runs of the toggle deck on this version's extraction
+read every single toggle and the turn-on from rest within 5.54 ns at
+ss_cold. Only the turn-on after the wake at ss_cold is left: its envelope
+comes within 1% about 7 ns after D's edge and then still moves by +0.8% and
+-0.3% between the last three 2 ns windows, so the reader counts it as
+unsettled for its whole window (11.85 ns). At 200 ns after the release at
+ss_cold the parked gates are still about 40 mV above their level, because the
+reservoir's follower settles with a time constant near 40 ns once the replica
+loop lets go.
+
+At ss_cold the envelope takes 3.0 to 4.3 ns from the control edge to half its
+step, of the 6 ns allowed. The rows stay open with these figures.
