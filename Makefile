@@ -10,7 +10,7 @@ DRAWN := ebeseg_drv ebeseg_cmfb ebeseg_out
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlist layout plots sim blocks test signoff ci clean
+.PHONY: all netlist layout plots sim blocks cosim logic test flow signoff ci clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -49,21 +49,52 @@ blocks: $(NETLISTS)
 	  python3 tools/blockrun.py $$deck $(CORNER) build/blocks/$$name || exit 1; \
 	done
 
+# the segment controller in its bench wrapper, for the function bench's d_cosim
+COSIM := build/cosim/ebeseg_ctrl_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): benches/ebeseg_ctrl_cosim.sv rtl/ebeseg_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s ebeseg_ctrl_cosim -o $@ $^
+
 # the main job: the whole amplifier at typical
-sim: $(NETLISTS)
+sim: $(NETLISTS) $(COSIM)
 	signoff sim signoff/ebeseg.toml function --corner tt
+
+# controller testbench and reset test in Icarus, logs in LOGIC_DIR
+# The target fails only when a bench doesn't compile, stops early or prints no figure;
+# failed checks are judged from the figures. These are printed without the leading
+# "logic.", which signoff adds from the bench's name.
+LOGIC_DIR ?= build/logic
+LOGIC_BENCHES := ebeseg_ctrl_tb ebeseg_ctrl_reset_tb
+
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	@for bench in $(LOGIC_BENCHES); do \
+	  log=$(LOGIC_DIR)/$$bench.log; \
+	  iverilog -g2012 -o $(LOGIC_DIR)/$$bench.vvp rtl/ebeseg_ctrl.sv tb/$$bench.sv || exit 1; \
+	  vvp -n $(LOGIC_DIR)/$$bench.vvp > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  test "$$(grep -Ec '^logic\.[a-z_]+ = [0-9]+$$' $$log)" -eq 1 || \
+	    { cat $$log; echo "logic: $$bench printed no figure" >&2; exit 1; }; \
+	  sed 's/^logic\.\([a-z_]* = [0-9]*\)$$/\1/' $$log; \
+	done
 
 test: $(NETLISTS)
 	python3 -m pytest -q tests
 
+# the controller through the stock OpenROAD flow, worked in build/flow
+flow:
+	python3 flow/run_flow.py
+
 # every configuration: each drawn block on its own, then the whole amplifier
 CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/ebeseg.toml
 
-signoff: $(NETLISTS) $(LAYOUTS)
+signoff: $(NETLISTS) $(LAYOUTS) $(COSIM)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs: build, tests, the open items, then the whole sign-off
-ci: $(NETLISTS) $(LAYOUTS)
+ci: $(NETLISTS) $(LAYOUTS) $(COSIM)
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

@@ -71,8 +71,10 @@ Findings on the plan
      - A magnitude that sits on a threshold toggles S8 and S4 every sample.
      - serious
      - The controller moves up at once and down only below 15/16 of the
-       threshold.
-     - logic bench (not built yet, so no run)
+       threshold, with a hysteresis of its own for each section.
+     - logic bench (``signoff sim``): 2000 samples within 1/32 of each
+       threshold, at random phase, change the state once; each threshold
+       crossed up and down at its 15/16 point; no failed check
    * - 7
      - At the envelope nulls of two tones S2 and S1 last one or two
        samples, while a model fitted to isolated toggles would miss the
@@ -81,8 +83,12 @@ Findings on the plan
      - The model's settling is fitted to runs with sections toggled one
        and two samples apart; the toggle bench switches B, C and D at
        successive samples.
-     - model bench (not built yet, so no run); toggle switches B, C and D
-       at successive samples
+     - model bench (``signoff sim`` at each corner): the fit takes its
+       delays and steps from S8 to S1 and back at successive samples, an
+       envelope null with S2 and S1 one sample each and S4 for one sample;
+       the model follows that record to 0.95% rms of the full-code envelope
+       at tt and 1.10% at ss_cold; toggle switches B, C and D at successive
+       samples
    * - 8
      - In power-down with phi high the driver outputs drift up, vcas
        floats, and at release every unit runs near Vgs = vdd.
@@ -156,12 +162,16 @@ Second reading of the plan
        whole-cycle alignment, about -29 dBc of IM3 alone and -27 dBc with
        compression.
      - serious
-     - The controller will add a half-cycle alignment step launched from
-       the falling clock edge, and the im3 run will use the worst remaining
-       fractional latency; the datasheet will state the permitted latency
-       error.
-     - im3 (not built yet, so no run); the rule is written into the
-       controller's description
+     - The controller launches phi from the falling clock edge when half
+       is set, half a cycle after align whole cycles; the im3 run uses the
+       worst remaining fractional latency, a quarter cycle with phi late
+       and with phi early, and the datasheet will state the permitted
+       latency error.
+     - logic bench (``signoff sim``): the phi edge lies align x 6.25 ns,
+       plus 3.125 ns with half set, after the sample edge at every align
+       code; model bench (``signoff sim`` at each corner): im3 -32.67 dBc
+       (tt), -31.65 (ss_cold) and -33.00 (ff_hot) with phi a quarter cycle
+       late, 6 dB or more lower with phi early
 
 Review of the first cut
 -----------------------

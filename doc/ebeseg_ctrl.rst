@@ -240,3 +240,76 @@ sky130_fd_sc_hd__ss_100C_1v60 with a 5% late derate, without placement and
 after gate sizing. It missed 160 MHz by 2.9 ns in the squared-magnitude
 adder. With the full-adder map left out, the same run gave 0.37 ns of slack.
 The flow should therefore synthesise without that map.
+
+Place and route
+---------------
+
+The controller is placed and routed by the stock OpenROAD flow on sky130hd,
+from flow/config.mk and flow/constraint.sdc. ``make flow`` runs it in
+build/flow on one thread, times the routed design and prints the figures of
+the flow rows. The flow synthesises without the full-adder map, as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clock
+     - 6.25 ns (160 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold
+   * - inputs
+     - driven by sky130_fd_sc_hd__buf_2, 1.25 ns input delay (20% of the
+       period)
+   * - outputs
+     - 20 fF load, 1.25 ns output delay
+   * - derate
+     - 0.95 early and 1.05 late, on cells and nets
+   * - corners
+     - slow sky130_fd_sc_hd__ss_100C_1v60 and fast
+       sky130_fd_sc_hd__ff_n40C_1v95, repaired together with 0.1 ns of setup
+       and hold margin
+
+Port delays count from the mean clock arrival at the registers, taken with
+at_mean_arrival from signoff's sdc.tcl. Before the clock tree is built they
+refer to the clock port. The flow therefore skips its own repair after clock
+tree synthesis and runs it in flow/post_cts.tcl, once the constraints have
+been read again against the built tree.
+
+The routed design is then timed in OpenROAD on its own. It is extracted with
+the kit's OpenRCX rules, maximum for the slow corner and minimum for the fast
+one, and the constraints are read again. Each corner's worst slack is printed
+for both setup and hold, and every value is judged against the row. Routing
+violations are the detailed router's count, checked against its report, and
+antenna violations are the violating pins of the antenna check after routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - cells
+     - 1728: 320 flip-flops, 768 logic gates, 141 repair buffers, 57 clock
+       tree cells and 442 tap cells
+   * - cell area
+     - 15748 um2 in a 183.3 um square die (48.5% of the core)
+   * - setup slack, slow (max RC)
+     - 0.131 ns
+   * - setup slack, fast (min RC)
+     - 1.218 ns
+   * - hold slack, slow (max RC)
+     - 0.586 ns
+   * - hold slack, fast (min RC)
+     - 0.143 ns
+   * - routing violations
+     - 0
+   * - antenna violations
+     - 0
+
+These results come from ``signoff sim signoff/ebeseg.toml flow`` on the
+controller as it stands in this version, with OpenROAD 26Q2. The flow took
+7.0 minutes on one thread, 4 of them in detailed routing. The flow's own final
+report gave 0.131 ns of setup slack and 0.141 ns of hold slack.
+
+The worst setup path is the half-cycle stage of phi. It is launched from the
+falling edge and passes the half multiplexer and an output buffer (1.55 ns at
+the slow corner) before the output delay, so phi1 to phi3 keep 0.13 ns of the
+half cycle. The sum of the squares comes next, with 0.21 ns.

@@ -200,6 +200,64 @@ def test_function_bench_end_to_end(tmp_path, capsys):
     assert float(figures["idd_s4_ma"]) == pytest.approx(11.7, abs=1e-3)
 
 
+def controller_codes(time, starts, samples, wrong=()):
+    """Output codes of a controller that shifts state k's sample by k places, from each start."""
+    codes = np.zeros((2, len(time)))
+    for places, (start, sample) in enumerate(zip(starts, samples)):
+        for component, value in enumerate(sample):
+            codes[component, time >= start] = value << places
+    for moment, component, value in wrong:
+        codes[component, (time >= moment) & (time < moment + 6.25e-9)] = value
+    return codes
+
+
+def test_shift_errors_of_a_correct_controller():
+    starts = [40e-9, 58.75e-9, 77.5e-9, 96.25e-9]
+    samples = [(1128, -1504), (564, -752), (282, -376), (141, -188)]
+    time = np.arange(0, 115e-9, 0.1e-9)
+    codes = controller_codes(time, starts, samples)
+    assert env.shift_errors(time, codes, starts, 18.75e-9, 6.25e-9, samples) == 0
+
+
+def test_shift_errors_counts_each_wrong_sample():
+    starts = [40e-9, 58.75e-9, 77.5e-9, 96.25e-9]
+    samples = [(1128, -1504), (564, -752), (282, -376), (141, -188)]
+    time = np.arange(0, 115e-9, 0.1e-9)
+    # S1 shifted two places, for one cycle in I and the whole state in Q
+    wrong = [(102.5e-9, 0, 564)] + [(96.25e-9 + k * 6.25e-9, 1, -752) for k in range(3)]
+    codes = controller_codes(time, starts, samples, wrong)
+    assert env.shift_errors(time, codes, starts, 18.75e-9, 6.25e-9, samples) == 4
+
+
+def test_shift_errors_needs_whole_cycles_and_a_sample_each():
+    time = np.arange(0, 60e-9, 0.1e-9)
+    codes = np.zeros((2, len(time)))
+    with pytest.raises(env.WaveError):
+        env.shift_errors(time, codes, [0, 20e-9], 20e-9, 6.25e-9, [(8, 0), (4, 0)])
+    with pytest.raises(env.WaveError):
+        env.shift_errors(time, codes, [0, 18.75e-9], 18.75e-9, 6.25e-9, [(8, 0)])
+    with pytest.raises(env.WaveError):
+        env.shift_errors(time, codes, [0, 50e-9], 18.75e-9, 6.25e-9, [(8, 0), (4, 0)])
+
+
+def test_function_reader_with_the_controller(tmp_path, capsys):
+    dwell, starts = 18.75e-9, [40e-9, 58.75e-9, 77.5e-9, 96.25e-9]
+    samples = [(1128, -1504), (564, -752), (282, -376), (141, -188)]
+    time = np.arange(0, 115e-9, STEP)
+    state = np.clip(((time - starts[0]) // dwell).astype(int), 0, 3)
+    wave = np.array([1.0, 0.5, 0.25, 0.125])[state] * np.sin(2 * math.pi * F0 * time)
+    current = np.array([22e-3, 11.7e-3, 6.4e-3, 3.7e-3])[state]
+    icode, qcode = controller_codes(time, starts, samples)
+    path = tmp_path / "function.txt"
+    write_waves(path, ["time", "out", "isup", "icode", "qcode"], [time, wave, current, icode, qcode])
+    code = env.main(["function", str(path), "--starts", *(f"{start:g}" for start in starts),
+                     "--dwell", "18.75e-9", "--samples", *(f"{i},{q}" for i, q in samples)])
+    assert code == 0
+    out = capsys.readouterr().out
+    assert "states_stepping = 3" in out
+    assert "shift_errors = 0" in out
+
+
 def test_cli_fails_on_missing_input(tmp_path):
     assert env.main(["wake", str(tmp_path / "none.txt"), "--stop", "1e-8"]) == 1
 

@@ -179,6 +179,39 @@ def states_stepping(levels, currents, low_db=4.5, high_db=7.5, current_drop=0.25
     return count
 
 
+def shift_errors(time, codes, starts, dwell, clock, samples):
+    """Output samples that differ from the state's input sample shifted left by the state's
+    index, 0 for the first state (S8) to 3 for the fourth (S1).
+
+    Each component is read once a clock cycle, in the middle of the cycle, from the
+    first clock edge of each state to its last.
+    """
+    cycles = dwell / clock
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise WaveError(f"dwell {dwell:g} s is not a whole number of {clock:g} s cycles")
+    if len(samples) != len(starts):
+        raise WaveError(f"{len(samples)} input samples for {len(starts)} states")
+    errors = 0
+    for places, (start, sample) in enumerate(zip(starts, samples)):
+        for cycle in range(round(cycles)):
+            moment = start + (cycle + 0.5) * clock
+            if not time[0] <= moment <= time[-1]:
+                raise WaveError(f"no samples at {moment:g} s")
+            for code, value in zip(codes, sample):
+                if abs(float(np.interp(moment, time, code)) - (value << places)) > 0.5:
+                    errors += 1
+    return errors
+
+
+def code_pair(text):
+    """An input sample written I,Q in whole codes."""
+    try:
+        i, q = (int(word) for word in text.split(","))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text!r} is not I,Q in whole codes") from error
+    return i, q
+
+
 def interpolate_at(xs, ys, target):
     """Value of ys where xs first reaches target, xs rising."""
     for k in range(1, len(xs)):
@@ -234,6 +267,9 @@ def bench_function(args):
         print(f"out_{state}_dbm = {dbm(level):.3f}")
         print(f"idd_{state}_ma = {supply * 1e3:.4f}")
     print(f"states_stepping = {states_stepping(levels, currents)}")
+    if args.samples:
+        codes = (column(waves, "icode"), column(waves, "qcode"))
+        print(f"shift_errors = {shift_errors(time, codes, args.starts, args.dwell, args.clock, args.samples)}")
 
 
 def bench_sweep(args):
@@ -450,6 +486,9 @@ def main(argv=None):
     p.add_argument("--starts", **floats, required=True)
     p.add_argument("--dwell", type=float, required=True)
     p.add_argument("--measure", type=float, default=5e-9)
+    p.add_argument("--samples", type=code_pair, nargs="+", default=[],
+                   help="the controller's input sample in each state, I,Q")
+    p.add_argument("--clock", type=float, default=6.25e-9)
     p.set_defaults(run=bench_function)
 
     p = sub.add_parser("sweep")

@@ -1,0 +1,389 @@
+ebeseg datasheet
+================
+
+ebeseg is a segmented linear power amplifier for the 2.4 GHz Wi-Fi radio of a
+wireless microcontroller, in SKY130. Its class-A cascode output stage is split
+into sections of 1, 1, 2 and 4 units (A, B, C, D), each with its own
+dc-coupled driver. The segment controller picks the state from the baseband
+magnitude and doubles the digital samples at each step down, so the chain gain
+stays constant while the supply current follows the signal.
+
+Block diagram
+-------------
+
+::
+
+   i,q (12 b) -> [ebeseg_ctrl] -> i,q x2^k ----------> DAC/upconverter --> rfin_p/n
+                      | phi1..3, pd                                          |
+                      v                                                      v
+    pd -----> [ebeseg_dly] -- ens/park A..D --> [ebeseg_drv] A B C D --g*--> [ebeseg_out] --> rfout_p/n
+                   ^ rdy                           ^ ig A..D    | sense      8 units + replica
+                   |              [ebeseg_cmfb] ---+------------+  <-- vref ---+
+                   |              four section loops + replica-driver loop (vpark)
+    [ebeseg_bias] reference, start-up, ready, replica-loop preset
+    [ebeseg_decap] supply decoupling, damped vssp return
+
+ebeseg_out, ebeseg_drv and ebeseg_cmfb are drawn; ebeseg_bias, ebeseg_dly and
+ebeseg_decap are schematics.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V, drivers, bias and control
+   * - vss
+     - supply
+     - ground of drivers, bias and control, on its own bondwire
+   * - vssp
+     - supply
+     - output-stage ground, four bondwires
+   * - rfin_p, rfin_n
+     - in
+     - RF input, ac-coupled on chip, from a 100 ohm differential source
+   * - rfout_p, rfout_n
+     - out
+     - cascode drains, to the centre-tapped choke and the L match
+   * - pd
+     - in
+     - power-down, active high, 1.8 V CMOS
+   * - phi1, phi2, phi3
+     - in
+     - enables of sections B, C and D, 1.8 V CMOS, ignored while pd is high
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - phi1 phi2 phi3
+     - Sections on
+     - Gain against S8
+     - Digital gain
+     - Baseband magnitude
+   * - S8
+     - 1 1 1
+     - A B C D
+     - 0 dB
+     - x1
+     - 1/2 full scale and above
+   * - S4
+     - 1 1 0
+     - A B C
+     - -6 dB
+     - x2
+     - 1/4 to 1/2 full scale
+   * - S2
+     - 1 0 0
+     - A B
+     - -12 dB
+     - x4
+     - 1/8 to 1/4 full scale
+   * - S1
+     - 0 0 0
+     - A
+     - -18 dB
+     - x8
+     - below 1/8 full scale
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply vdd
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -40 to 85 C
+   * - Carrier
+     - 2.4 GHz
+   * - Load
+     - 100 ohm differential balun, through the external choke (4.5 nH a
+       half, centre-tapped, k = 0.9), 0.63 pF shunt and 4.35 nH series, Q of
+       50, with 1 nH bondwires and a 0.35 pF pad on each rfout
+   * - Baseband clock
+     - 160 MHz
+
+Electrical characteristics
+--------------------------
+
+The figures come from run E, ``bash .ci/run`` on a clean clone of the commit
+that added the replica loop's preset: ``signoff run signoff/ebeseg.toml`` at
+the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and
+capacitors high; ff_hot: ff, 1.9 V, 85 C, low). Transistor figures are from
+the extracted core, in which the drivers, loops and output stage are simulated
+from their drawn layout (capacitance extracted) and the bias, delay cells and
+decoupling from their schematics. Full code is the drive that gives 3 dBm in
+S8 at tt. The settling and skew rows come from the version after run E, whose
+loops carry a bleed in each OTA: the toggle bench through ``signoff sim`` at
+tt, and hand runs of the same deck on its extraction at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Small-signal gain, S8 (dB)
+     - 16.35
+     - 17.33
+     - 15.27
+     -
+   * - Output at full code, S8 (dBm)
+     - 2.97
+     - 3.79
+     - 1.99
+     -
+   * - Output P1dB (dBm)
+     - 7.56
+     - 7.02
+     - 8.15
+     -
+   * - Gain at 6 dBm against small signal (dB)
+     - 0.56
+     - 0.72
+     - 0.42
+     - at most 1
+   * - The same at 1.7 V and 85 C (dB)
+     - 0.69
+     - 0.85
+     - 0.53
+     - at most 1
+   * - Gain steps 8-4, 4-2, 2-1 (dB)
+     - 5.56 to 5.90
+     - 5.57 to 5.91
+     - 5.51 to 5.89
+     - 5.2 to 6.8
+   * - Gain steps over 20 mismatch samples (dB)
+     - 5.33 to 6.31
+     -
+     -
+     - 5.2 to 6.8
+   * - Supply power at full code (mW)
+     - 47.47
+     - 36.96
+     - 63.23
+     - at most 50 at tt
+   * - Supply current at -12 dBm, segmented against all on
+     - 0.294
+     -
+     -
+     - at most 0.40 at tt
+   * - Envelope settling after a section toggle (ns)
+     - 2.74 to 5.00
+     - 3.65 to 5.54, and 11.85 after a wake
+     - 1.41 to 4.71
+     - at most 6, missed
+   * - Driver common-mode settling (ns)
+     - 2.90 to 4.71
+     - 3.27 to 5.98
+     - 2.61 to 4.44
+     - at most 10
+   * - Wake from power-down to within 1 dB (ns)
+     - 109
+     - 140
+     - 82
+     - at most 200
+   * - Common-mode loop phase margin (degrees)
+     - 66.8
+     - 63.7
+     - 70.7
+     - at least 60
+   * - The same at 1.9 V and -40 C (degrees)
+     - 66.1
+     - 62.3
+     - 70.2
+     - at least 60
+   * - Reference current after ramps and release (%)
+     - 99.995
+     - 100.0
+     - 99.995
+     - 95 to 105
+   * - Largest output-stage device voltage (V)
+     - 1.70
+     - 1.74
+     - 1.69
+     - at most 1.95
+   * - Common mode left 2 ns after a kick
+     - 0.0015
+     - 0.0030
+     - 0.0006
+     - at most 0.1
+   * - Power-down current (uA)
+     -
+     -
+     - 12.6
+     - 2 (stretch), missed
+   * - Control-to-envelope skew across sections (ps)
+     - 1114
+     - 1293
+     - 1018
+     - 100 (stretch), missed
+
+The envelope settling row is missed by one event: the turn-on of B, C and D
+at successive samples 200 ns after a power-down release in S1 at ss_cold,
+whose envelope comes within 1% about 7 ns after D's edge and is still moving
+by a few tenths of a percent at the end of its 12 ns window. Every other
+toggle meets it at every corner. The design notes
+"Envelope settling at ss_cold after a wake" and "Replica loop wind-up during a
+wake" hold the attempts.
+
+.. image:: ebeseg_gain_current.png
+
+Gain and supply current against output power, all sections on (run E, sweep
+bench; the grey line marks 6 dBm).
+
+.. image:: ebeseg_states.png
+
+Output and supply current in each state at full-code drive (run E, function
+bench).
+
+.. image:: ebeseg_toggle.png
+
+Envelope after a section toggle at tt, against its final value, with the 1%
+band (run E, toggle bench).
+
+Power-down and wake
+-------------------
+
+With pd high the bias, drivers and loops are off, the driver outputs are
+clamped to vss and the cascode gates pulled to vssp; phi1..3 are ignored.
+After pd falls, the reference starts, rdy rises once the driver tails are up,
+and the sections then enable. Until rdy, the replica loop is held at a preset
+near its settled level, so parked sections are ready for a turn-on as soon as
+the wake ends. The output is within 1 dB of its final level 82 to 140 ns after
+the release (run E).
+
+Segment controller interface
+----------------------------
+
+ebeseg_ctrl (rtl/ebeseg_ctrl.sv) runs on the 160 MHz baseband clock and sits
+between the baseband and the DAC. Its page, "Segment controller", gives the
+rules in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 160 MHz baseband clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - en
+     - in
+     - 1
+     - amplifier enable
+   * - i_in, q_in
+     - in
+     - 12
+     - baseband samples, two's complement, magnitude at most 2047
+   * - align
+     - in
+     - 3
+     - delay of phi against the samples, 0 to 7 whole cycles
+   * - half
+     - in
+     - 1
+     - a further half cycle, phi launched from the falling edge
+   * - i_out, q_out
+     - out
+     - 12
+     - samples shifted left by the state's shift, saturating at +-2047
+   * - phi1, phi2, phi3
+     - out
+     - 1 each
+     - section enables to the core
+   * - pd
+     - out
+     - 1
+     - power-down to the core, the registered complement of en
+
+A sample leaves six cycles (37.5 ns) after it is captured. A section turns on
+in the sample whose magnitude reaches its threshold (1024, 512 or 256) and off
+once the magnitude falls below 15/16 of it. align and half are set while the
+amplifier is powered down, so that phi reaches the core together with the RF
+envelope of the samples it belongs to, after the DAC and upconverter. With
+half-cycle steps the worst remaining timing error is a quarter cycle
+(1.56 ns). In reset, pd is high, phi selects S1 and the samples are zero.
+
+Envelope model and linearity
+----------------------------
+
+ebeseg_model (model/ebeseg_model.sv, page "Envelope model") is a real-number
+SystemVerilog model of the complex envelope. Its gains, compression, section
+delays and step shapes are fitted at each corner to whole-core transistor
+runs on the extracted blocks, and it is checked against a further transistor
+run that the fit never saw. The figures below come from ``signoff sim
+signoff/ebeseg.toml model`` at each corner, on the version whose loops carry
+the OTA bleed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Model against transistors, full-code gain, worst state (dB)
+     - 0.070
+     - 0.092
+     - 0.035
+     - at most 0.5
+   * - Two-tone IM3, 10 MHz apart, peak at full code, phi a quarter cycle
+       late (dBc)
+     - -32.7
+     - -31.7
+     - -33.0
+     - at most -28
+   * - The same, phi a quarter cycle early (dBc)
+     - -41.4
+     - -45.4
+     - -39.2
+     -
+
+The permitted latency error follows from these runs: with phi within a
+quarter cycle (1.56 ns) of the RF envelope either way, which the half-cycle
+alignment step always reaches, IM3 stays at -31.7 dBc or lower at every
+corner. Phi late is the worse direction, because it adds to the sections' own
+turn-on delays. Larger errors were not run.
+
+Layout
+------
+
+.. image:: ebeseg_out_layout.png
+
+.. image:: ebeseg_drv_layout.png
+
+.. image:: ebeseg_cmfb_layout.png
+
+The output stage, drivers and loops, drawn by the scripts under layout/ and
+plotted by tools/layout_png.py. Each is clean in Magic's and the kit's KLayout
+DRC and matches its schematic in LVS.
+
+Generated files
+---------------
+
+The three curves above are drawn by tools/datasheet_plots.py from the output
+folder of a whole sign-off run (``python3 tools/datasheet_plots.py --run
+build/signoff/ebeseg/spec``), and the layout plots by ``make plots``.

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the outputs of a whole sign-off run.
+
+Reads the run folder that `signoff run signoff/ebeseg.toml` leaves
+(build/signoff/ebeseg/spec) and writes small PNG plots into doc/.
+"""
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import envelope  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+STYLE = {"tt": "-o", "ss_cold": "--s", "ff_hot": ":^"}
+SIZE = (6.4, 3.6)
+# the sweep reader's own window at the end of each 6 ns level
+MEASURE = 3e-9
+DPI = 110
+
+
+def figures(path):
+    """name = number lines of a post log, in order, as (name, value, rest)."""
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(\w+) = ([-+0-9.eE]+)(.*)", line)
+            if match:
+                found.append((match.group(1), float(match.group(2)), match.group(3)))
+    if not found:
+        raise envelope.WaveError(f"{path}: no figures")
+    return found
+
+
+def sweep_points(run, corner):
+    points = []
+    for name, value, rest in figures(os.path.join(run, "sweep", corner, "post.log")):
+        if name == "sweep_point":
+            gain = re.search(r"gain ([-+0-9.eE]+) dB", rest)
+            if not gain:
+                raise envelope.WaveError(f"sweep {corner}: unreadable point '{rest}'")
+            points.append((value, float(gain.group(1))))
+    if len(points) < 3:
+        raise envelope.WaveError(f"sweep {corner}: {len(points)} points")
+    return np.array(points)
+
+
+def sweep_currents(run, corner, starts, dwell):
+    waves = envelope.read_waves(os.path.join(run, "sweep", corner, "sweep.txt"))
+    time = waves["time"]
+    current = envelope.supply_current(waves)
+    values = []
+    for start in starts:
+        first, last = envelope.state_window(start, dwell, MEASURE)
+        values.append(envelope.window_mean(time, current, first, last) * 1e3)
+    return np.array(values)
+
+
+def plot_sweep(run, out, starts, dwell):
+    fig, (gain_axis, current_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for corner in CORNERS:
+        points = sweep_points(run, corner)
+        currents = sweep_currents(run, corner, starts, dwell)
+        if len(currents) != len(points):
+            raise envelope.WaveError(f"sweep {corner}: {len(points)} points, {len(currents)} windows")
+        gain_axis.plot(points[:, 0], points[:, 1], STYLE[corner], label=corner, markersize=4)
+        current_axis.plot(points[:, 0], currents, STYLE[corner], label=corner, markersize=4)
+    gain_axis.set_xlabel("output power (dBm)")
+    gain_axis.set_ylabel("gain (dB)")
+    current_axis.set_xlabel("output power (dBm)")
+    current_axis.set_ylabel("supply current (mA)")
+    for axis in (gain_axis, current_axis):
+        axis.grid(True, alpha=0.3)
+        axis.axvline(6.0, color="grey", linewidth=0.8)
+    gain_axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ebeseg_gain_current.png"))
+    plt.close(fig)
+
+
+def plot_states(run, out):
+    fig, (power_axis, current_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    states = ("s8", "s4", "s2", "s1")
+    for corner in CORNERS:
+        found = {name: value for name, value, _ in figures(os.path.join(run, "function", corner, "post.log"))}
+        try:
+            power = [found[f"out_{state}_dbm"] for state in states]
+            current = [found[f"idd_{state}_ma"] for state in states]
+        except KeyError as error:
+            raise envelope.WaveError(f"function {corner}: no {error}") from error
+        power_axis.plot(range(4), power, STYLE[corner], label=corner, markersize=4)
+        current_axis.plot(range(4), current, STYLE[corner], label=corner, markersize=4)
+    for axis in (power_axis, current_axis):
+        axis.set_xticks(range(4), [state.upper() for state in states])
+        axis.grid(True, alpha=0.3)
+    power_axis.set_ylabel("output at full code (dBm)")
+    current_axis.set_ylabel("supply current (mA)")
+    power_axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ebeseg_states.png"))
+    plt.close(fig)
+
+
+def plot_toggle(run, out, corner, events):
+    waves = envelope.read_waves(os.path.join(run, "toggle", corner, "toggle.txt"))
+    time, differential = envelope.differential(waves)
+    t_env, env = envelope.envelope(time, differential)
+    fig, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for label, edge in events:
+        window = (t_env >= edge - 1e-9) & (t_env <= edge + 11e-9)
+        if not np.any(window):
+            raise envelope.WaveError(f"toggle {corner}: nothing near {edge:g} s")
+        final = envelope.window_mean(t_env, env, edge + 10e-9, edge + 11e-9)
+        axis.plot((t_env[window] - edge) * 1e9, env[window] / final, label=label)
+    axis.axhspan(0.99, 1.01, color="grey", alpha=0.2)
+    axis.axvline(6.0, color="grey", linewidth=0.8)
+    axis.set_xlabel("time from the control edge at the core pin (ns)")
+    axis.set_ylabel("envelope / final")
+    axis.set_ylim(0.0, 2.2)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ebeseg_toggle.png"))
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/ebeseg/spec")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+    try:
+        plot_sweep(args.run, args.out, [14e-9 + 6e-9 * k for k in range(9)], 6e-9)
+        plot_states(args.run, args.out)
+        plot_toggle(args.run, args.out, "tt", [("D on, S4 to S8", 242e-9), ("D off, S8 to S4", 230e-9),
+                                               ("B, C, D on after the wake", 214.5e-9)])
+    except (envelope.WaveError, OSError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

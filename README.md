@@ -41,10 +41,15 @@ commit that added the replica loop's preset (10 min 10 s wall, 70.7 CPU min on
 ff_hot and, for the mismatch row, over 20 fixed-seed samples at tt. The
 schematic column comes from hand runs of the same decks in plain ngspice on
 the schematic at the corners named, on earlier versions; a dash means the row
-was not run on the schematic. Rows of the envelope model, the controller and
-its flow are listed in `signoff/pending` until they are built, with the rest
-of what fails. The whole run ends in SIGNOFF OPEN, and only SIGNOFF PASS is
-signed off.
+was not run on the schematic. The toggle rows (envelope_settling, cm_settling,
+successive_turn_on, skew) come from the next version, which adds a bleed to
+every loop's OTA (design note "Envelope settling at ss_cold after a wake"):
+`signoff sim signoff/ebeseg.toml toggle --corner tt`, and hand runs of the
+same deck at ss_cold and ff_hot on its extraction. The rows of the envelope
+model (model_gain, im3) come from `signoff sim signoff/ebeseg.toml model` at
+each corner on the same version (see "Envelope model"). Rows not built yet are
+listed in `signoff/pending`, with the rest of what fails. The whole run ends
+in SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
@@ -54,9 +59,9 @@ signed off.
 | gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
 | gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.33 to 6.31 | met |
 | backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
-| envelope_settling | at most 6 ns | - | 2.70 to 6.90 (tt, 6.90 after the wake), 3.52 to 11.85 (ss_cold, 11.85 after the wake, still creeping), 1.43 to 4.03 (ff_hot) | missed, pending |
-| cm_settling | at most 10 ns | - | 2.59 to 8.78 (ss_cold) | met |
-| successive_turn_on (own row) | at most 6 ns | - | 6.90 after the wake and 4.24 from rest (tt), 11.85 and 7.13 (ss_cold), 4.00 and 3.87 (ff_hot) | missed, pending |
+| envelope_settling | at most 6 ns | - | 2.74 to 5.00 (tt), 3.65 to 5.54 (ss_cold) but 11.85 for the turn-on after the wake, 1.41 to 4.71 (ff_hot); run E before the bleed: up to 6.90 (tt) | missed, pending |
+| cm_settling | at most 10 ns | - | 2.90 to 4.71 (tt), up to 5.98 (ss_cold), up to 4.44 (ff_hot); run E: up to 8.78 | met |
+| successive_turn_on (own row) | at most 6 ns | - | 5.00 after the wake and 4.60 from rest (tt), 11.85 and 5.25 (ss_cold), 4.71 and 4.44 (ff_hot) | missed, pending |
 | wake | at most 200 ns | - | 82 to 140 (ss_cold) | met |
 | power at full code (tt) | at most 50 mW | 47.2 | 47.47 | met |
 | cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.24 | met |
@@ -65,19 +70,51 @@ signed off.
 | stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.69 to 1.74 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | 1004 to 1287 (ss_cold) | missed, stretch |
-| im3, model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | not built |
+| skew (stretch) | at most 100 ps | - | 1018 to 1293 (ss_cold) | missed, stretch |
+| chain_shift (own row): controller samples in the function bench not shifted exactly | 0 | - | 0 at every corner (`signoff sim`, function) | met |
+| logic_bench: failed checks of the controller testbench | 0 | - | 0 of 95548 checks, Icarus, `signoff sim signoff/ebeseg.toml logic`, not run E | met |
+| logic_reset: unknown controller outputs after reset | 0 | - | 0 over 311 cycles, same run | met |
+| flow_setup: worst setup slack of the routed controller, slow and fast | at least 0 ns | - | 0.131 (slow), 1.218 (fast), `signoff sim signoff/ebeseg.toml flow`, not run E | met |
+| flow_hold: worst hold slack, same run | at least 0 ns | - | 0.586 (slow), 0.143 (fast) | met |
+| flow_routing: routing and antenna violations, same run | 0 | - | 0 | met |
+| model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | 0.013 to 0.070 (tt), up to 0.092 (ss_cold), up to 0.035 (ff_hot); model bench | met |
+| im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -32.67 (tt), -31.65 (ss_cold), -33.00 (ff_hot), with phi late; model bench | met |
 
 Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
 bench's final level there is 2.96 dBm in run E. The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
+The function bench takes phi1 to phi3 from the segment controller itself.
+rtl/ebeseg_ctrl.sv runs in Icarus Verilog inside ngspice through d_cosim,
+wrapped with a fixed baseband in benches/ebeseg_ctrl_cosim.sv, and drives the
+board's sky130_fd_sc_hd buffers through XSPICE bridges. The baseband steps
+down through the thresholds for three 6.25 ns cycles in each state, and the
+shifted samples feed the bench's DAC and upconverter, which give full-code CW
+in every state. pd stays low from a source, because the controller holds it
+high through its reset and a wake would precede the states. shift_errors
+counts the output samples, I and Q once a cycle, that differ from the input
+shifted by the state's places, and the project's own row chain_shift holds
+it at 0. The table
+gives one run of `signoff sim signoff/ebeseg.toml function` at each corner,
+on the version with the loop bleed, with the three drawn blocks from their
+extracted layouts, on one thread. With phi from sources as before, the same run at tt
+gave 2.89, -2.71, -8.39 and -14.28 dBm.
+
+| corner | states_stepping | shift_errors | output S8, S4, S2, S1 (dBm) | supply current S8, S4, S2, S1 (mA) | run time |
+|---|---|---|---|---|---|
+| tt | 3 | 0 | 2.96, -2.68, -8.39, -14.28 | 26.04, 13.73, 7.63, 4.56 | 3 min 1 s |
+| ss_cold | 3 | 0 | 3.84, -1.86, -7.57, -13.48 | 21.63, 11.36, 6.28, 3.73 | 3 min 7 s |
+| ff_hot | 3 | 0 | 1.94, -3.61, -9.30, -15.18 | 32.75, 17.29, 9.64, 5.78 | 3 min 8 s |
+
 ## Use
 
 The main job, the whole amplifier at the typical corner:
 
     make sim
+
+The function bench co-simulates the segment controller, which `make sim` and
+`make ci` first compile with its bench wrapper into build/cosim (`make cosim`).
 
 The layouts of the three drawn blocks, into build/layout:
 
@@ -88,12 +125,23 @@ tools/layout_png.py, in the kit's layer colours, and are redrawn with:
 
     make plots
 
+The segment controller's testbench and reset test in Icarus Verilog, logs
+into build/logic (doc/ebeseg_ctrl.rst):
+
+    make logic
+
+The segment controller through the stock OpenROAD flow on sky130hd, work
+into build/flow ("Segment controller", Place and route):
+
+    make flow
+
 The tests, which CI runs through `.ci/run`:
 
     make ci
 
-`make ci` netlists the leaf schematics, draws the three layouts, runs the
-tests of the envelope reader, prints the open items of `signoff/pending`, and
+`make ci` netlists the leaf schematics, draws the three layouts, compiles
+the controller for the function bench, runs the tests of the envelope reader,
+prints the open items of `signoff/pending`, and
 runs `signoff run` on each configuration in signoff/: ebeseg_drv, ebeseg_cmfb
 and ebeseg_out on their own (DRC, LVS, extraction and one row each), then
 ebeseg over every bench at every corner, with the three drawn blocks
@@ -108,7 +156,9 @@ simulated from their extracted layouts.
 | xschem | leaf schematics to SPICE |
 | Magic | layouts of the drawn blocks, from one script each; DRC and extraction (through signoff) |
 | netgen, KLayout | LVS and the kit's DRC deck, through signoff; KLayout also draws the layout plots |
-| Python 3 with NumPy, pytest | the envelope reader and its tests |
+| Python 3 with NumPy, pytest | the envelope reader, the model bench and its fit, and their tests |
+| Icarus Verilog | the segment controller's testbench and reset test, the controller inside the function bench (ngspice's d_cosim), and the envelope model with the controller in the model bench |
+| OpenROAD-flow-scripts (Yosys, OpenROAD) | the segment controller's synthesis, place and route and its timing, from `$FLOW_HOME` |
 
 The SKY130 PDK is expected under `$PDK_ROOT` (default `/opt/pdk`), with its
 xschem symbols, Magic technology and device generators, combined ngspice
@@ -121,9 +171,13 @@ models and sky130_fd_sc_hd cells.
 | xschem/ | the six leaf cells and their symbols, drawn by hand |
 | layout/ | one Magic script for each drawn block (ebeseg_out, ebeseg_drv, ebeseg_cmfb) |
 | spice/ | ebeseg_core, the leaves wired as one amplifier |
-| benches/ | ngspice decks of the sign-off benches; lib/ holds the board, package and source models |
+| rtl/ | ebeseg_ctrl, the segment controller in SystemVerilog |
+| model/ | the real-number envelope model, its testbenches in Icarus, and the ngspice decks of the model bench |
+| tb/ | the controller's self-checking testbench and its reset test |
+| flow/ | the controller's flow configuration, constraints and the script that runs and times it |
+| benches/ | ngspice decks of the sign-off benches and the controller's wrapper for the function bench; lib/ holds the board, package and source models |
 | benches/blocks/ | block benches used while sizing a leaf (`make blocks`) |
-| tools/ | the envelope reader, netlist checks and the layout plotter |
-| tests/ | tests of the envelope reader; faults/ holds the planted faults |
+| tools/ | the envelope reader, the model bench and its fit, netlist checks and the layout plotter |
+| tests/ | tests of the envelope reader, the model fit and the envelope model; faults/ holds the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | doc/ | design review findings, design notes, failure notes and the layout plots |
