@@ -80,15 +80,27 @@ def period_average(time, values, f0=F0):
     return centre, average
 
 
-def envelope(time, values, f0=F0):
-    """Fundamental amplitude against time."""
+def carrier_components(time, values, f0=F0):
+    """Fundamental against the sine carrier, averaged over one carrier period.
+
+    A tone a*sin(2*pi*f0*t + p) gives a*exp(j*p). Returns the uniform grid, the
+    window centres and the complex amplitude at those centres.
+    """
     grid, samples = uniform(time, values, f0)
+    if len(grid) < POINTS_PER_PERIOD:
+        raise WaveError("record shorter than one carrier period")
     phase = 2 * math.pi * f0 * grid
     kernel = np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
-    in_phase = 2 * np.convolve(samples * np.cos(phase), kernel, mode="valid")
-    quadrature = 2 * np.convolve(samples * np.sin(phase), kernel, mode="valid")
-    centre = grid[: len(in_phase)] + (POINTS_PER_PERIOD - 1) * (grid[1] - grid[0]) / 2
-    return centre, np.hypot(in_phase, quadrature)
+    sine = 2 * np.convolve(samples * np.sin(phase), kernel, mode="valid")
+    cosine = 2 * np.convolve(samples * np.cos(phase), kernel, mode="valid")
+    centre = grid[: len(sine)] + (POINTS_PER_PERIOD - 1) * (grid[1] - grid[0]) / 2
+    return grid, centre, sine + 1j * cosine
+
+
+def envelope(time, values, f0=F0):
+    """Fundamental amplitude against time."""
+    _, centre, amplitude = carrier_components(time, values, f0)
+    return centre, np.hypot(amplitude.imag, amplitude.real)
 
 
 def state_window(start, dwell, measure):

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from envelope import F0, POINTS_PER_PERIOD, WaveError, column, read_waves
+from envelope import F0, POINTS_PER_PERIOD, WaveError, carrier_components, column, read_waves
 
 SECTIONS = "abcd"
 SWITCHED = "bcd"
@@ -20,20 +20,13 @@ UPPER = {"delay_on": 5.0, "delay_off": 5.0, "omega_on": 40.0, "omega_off": 40.0,
 # envelopes and edges
 
 def complex_envelope(time, values, f0=F0):
-    """Complex envelope against the sine carrier, averaged over one carrier period.
+    """The envelope reader's complex envelope, from a record of two carrier periods or more.
 
-    A tone a*sin(2*pi*f0*t + p) gives a*exp(j*p), so its magnitude is the
-    envelope reader's. Returns the uniform grid, the window centres and the
-    envelope at those centres.
+    Returns the uniform grid, the window centres and the envelope at those centres.
     """
-    step = 1.0 / (f0 * POINTS_PER_PERIOD)
-    grid = np.arange(time[0], time[-1], step)
+    grid, centre, average = carrier_components(time, values, f0)
     if len(grid) < 2 * POINTS_PER_PERIOD:
         raise WaveError("record shorter than two carrier periods")
-    samples = np.interp(grid, time, values)
-    phase = 2 * math.pi * f0 * grid
-    average = 2 * boxcar(samples * (np.sin(phase) + 1j * np.cos(phase)))
-    centre = grid[: len(average)] + (POINTS_PER_PERIOD - 1) * step / 2
     return grid, centre, average
 
 
