@@ -67,18 +67,25 @@ sim: $(NETLISTS) $(COSIM)
 # failed checks are judged from the figures. These are printed without the leading
 # "logic.", which signoff adds from the bench's name.
 LOGIC_DIR ?= build/logic
+# The self-checking testbench runs the controller into the envelope model, with
+# a nominal core's parameters from tests/cases.
 LOGIC_BENCHES := ebeseg_ctrl_tb ebeseg_ctrl_reset_tb
+LOGIC_SOURCES_ebeseg_ctrl_tb := model/ebeseg_model.sv
+LOGIC_ARGS_ebeseg_ctrl_tb := +ebeseg_params=tests/cases/ebeseg_model_nominal.params
 
 logic:
 	@mkdir -p $(LOGIC_DIR)
-	@for bench in $(LOGIC_BENCHES); do \
+	@set -- $(foreach b,$(LOGIC_BENCHES),$(b) "$(LOGIC_SOURCES_$(b))" "$(LOGIC_ARGS_$(b))"); \
+	while [ $$# -ge 3 ]; do \
+	  bench=$$1; sources=$$2; args=$$3; shift 3; \
 	  log=$(LOGIC_DIR)/$$bench.log; \
-	  iverilog -g2012 -o $(LOGIC_DIR)/$$bench.vvp rtl/ebeseg_ctrl.sv tb/$$bench.sv || exit 1; \
-	  vvp -n $(LOGIC_DIR)/$$bench.vvp > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  iverilog -g2012 -s $$bench -o $(LOGIC_DIR)/$$bench.vvp rtl/ebeseg_ctrl.sv $$sources tb/$$bench.sv || exit 1; \
+	  vvp -n $(LOGIC_DIR)/$$bench.vvp $$args > $$log 2>&1 || { cat $$log; exit 1; }; \
 	  test "$$(grep -Ec '^logic\.[a-z_]+ = [0-9]+$$' $$log)" -eq 1 || \
 	    { cat $$log; echo "logic: $$bench printed no figure" >&2; exit 1; }; \
 	  sed 's/^logic\.\([a-z_]* = [0-9]*\)$$/\1/' $$log; \
-	done
+	done; \
+	test $$# -eq 0
 
 test: $(NETLISTS)
 	python3 -m pytest -q tests

@@ -118,16 +118,17 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from run E, ``bash .ci/run`` on a clean clone of the commit
-that added the replica loop's preset: ``signoff run signoff/ebeseg.toml`` at
-the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and
-capacitors high; ff_hot: ff, 1.9 V, 85 C, low). Transistor figures are from
-the extracted core, in which the drivers, loops and output stage are simulated
-from their drawn layout (capacitance extracted) and the bias, delay cells and
-decoupling from their schematics. Full code is the drive that gives 3 dBm in
-S8 at tt. The settling and skew rows come from the version after run E, whose
-loops carry a bleed in each OTA: the toggle bench through ``signoff sim`` at
-tt, and hand runs of the same deck on its extraction at ss_cold and ff_hot.
+The figures come from run F, ``bash .ci/run`` on a clean clone of the commit
+that took the controller through the stock flow (spec/table.md and
+spec/values.csv of its ``signoff run signoff/ebeseg.toml``), at the three
+corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and capacitors
+high; ff_hot: ff, 1.9 V, 85 C, low) and at the crossings named in the rows.
+Transistor figures are from the extracted core, in which the drivers, loops
+and output stage are simulated from their drawn layout (capacitance
+extracted) and the bias, delay cells and decoupling from their schematics;
+the model figures are from the envelope model with that corner's fit. Full
+code is the drive that gives 3 dBm in S8 at tt. The circuits have not changed
+since run F.
 
 .. list-table::
    :header-rows: 1
@@ -138,47 +139,47 @@ tt, and hand runs of the same deck on its extraction at ss_cold and ff_hot.
      - ff_hot
      - Limit
    * - Small-signal gain, S8 (dB)
-     - 16.35
-     - 17.33
-     - 15.27
+     - 16.27
+     - 17.24
+     - 15.19
      -
    * - Output at full code, S8 (dBm)
-     - 2.97
-     - 3.79
-     - 1.99
+     - 2.96
+     - 3.84
+     - 1.94
      -
    * - Output P1dB (dBm)
-     - 7.56
-     - 7.02
-     - 8.15
+     - 7.50
+     - 6.94
+     - 8.08
      -
    * - Gain at 6 dBm against small signal (dB)
-     - 0.56
-     - 0.72
-     - 0.42
+     - 0.57
+     - 0.74
+     - 0.44
      - at most 1
    * - The same at 1.7 V and 85 C (dB)
-     - 0.69
-     - 0.85
-     - 0.53
+     - 0.70
+     - 0.88
+     - 0.55
      - at most 1
    * - Gain steps 8-4, 4-2, 2-1 (dB)
-     - 5.56 to 5.90
-     - 5.57 to 5.91
-     - 5.51 to 5.89
+     - 5.56 to 5.91
+     - 5.58 to 5.91
+     - 5.52 to 5.90
      - 5.2 to 6.8
    * - Gain steps over 20 mismatch samples (dB)
-     - 5.33 to 6.31
+     - 5.43 to 6.36
      -
      -
      - 5.2 to 6.8
    * - Supply power at full code (mW)
-     - 47.47
-     - 36.96
-     - 63.23
+     - 46.52
+     - 36.31
+     - 61.83
      - at most 50 at tt
    * - Supply current at -12 dBm, segmented against all on
-     - 0.294
+     - 0.295
      -
      -
      - at most 0.40 at tt
@@ -193,19 +194,19 @@ tt, and hand runs of the same deck on its extraction at ss_cold and ff_hot.
      - 2.61 to 4.44
      - at most 10
    * - Wake from power-down to within 1 dB (ns)
-     - 109
-     - 140
-     - 82
+     - 105
+     - 136
+     - 78
      - at most 200
    * - Common-mode loop phase margin (degrees)
-     - 66.8
-     - 63.7
-     - 70.7
+     - 66.5
+     - 63.3
+     - 70.5
      - at least 60
    * - The same at 1.9 V and -40 C (degrees)
-     - 66.1
-     - 62.3
-     - 70.2
+     - 65.9
+     - 62.0
+     - 70.0
      - at least 60
    * - Reference current after ramps and release (%)
      - 99.995
@@ -214,8 +215,8 @@ tt, and hand runs of the same deck on its extraction at ss_cold and ff_hot.
      - 95 to 105
    * - Largest output-stage device voltage (V)
      - 1.70
-     - 1.74
-     - 1.69
+     - 1.73
+     - 1.68
      - at most 1.95
    * - Common mode left 2 ns after a kick
      - 0.0015
@@ -243,18 +244,18 @@ wake" hold the attempts.
 
 .. image:: ebeseg_gain_current.png
 
-Gain and supply current against output power, all sections on (run E, sweep
+Gain and supply current against output power, all sections on (run F, sweep
 bench; the grey line marks 6 dBm).
 
 .. image:: ebeseg_states.png
 
-Output and supply current in each state at full-code drive (run E, function
+Output and supply current in each state at full-code drive (run F, function
 bench).
 
 .. image:: ebeseg_toggle.png
 
 Envelope after a section toggle at tt, against its final value, with the 1%
-band (run E, toggle bench).
+band (run F, toggle bench).
 
 Power-down and wake
 -------------------
@@ -264,8 +265,8 @@ clamped to vss and the cascode gates pulled to vssp; phi1..3 are ignored.
 After pd falls, the reference starts, rdy rises once the driver tails are up,
 and the sections then enable. Until rdy, the replica loop is held at a preset
 near its settled level, so parked sections are ready for a turn-on as soon as
-the wake ends. The output is within 1 dB of its final level 82 to 140 ns after
-the release (run E).
+the wake ends. The output is within 1 dB of its final level 78 to 136 ns after
+the release (run F).
 
 Segment controller interface
 ----------------------------
@@ -333,9 +334,8 @@ ebeseg_model (model/ebeseg_model.sv, page "Envelope model") is a real-number
 SystemVerilog model of the complex envelope. Its gains, compression, section
 delays and step shapes are fitted at each corner to whole-core transistor
 runs on the extracted blocks, and it is checked against a further transistor
-run that the fit never saw. The figures below come from ``signoff sim
-signoff/ebeseg.toml model`` at each corner, on the version whose loops carry
-the OTA bleed.
+run that the fit never saw. The figures below come from the model bench of
+run F at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +358,7 @@ the OTA bleed.
      - at most -28
    * - The same, phi a quarter cycle early (dBc)
      - -41.4
-     - -45.4
+     - -45.6
      - -39.2
      -
 
@@ -367,6 +367,17 @@ quarter cycle (1.56 ns) of the RF envelope either way, which the half-cycle
 alignment step always reaches, IM3 stays at -31.7 dBc or lower at every
 corner. Phi late is the worse direction, because it adds to the sections' own
 turn-on delays. Larger errors were not run.
+
+.. image:: ebeseg_im3.png
+
+Spectrum of the model's output envelope for the two tones at each corner,
+phi a quarter cycle late and a sample on every envelope peak, the worst of
+the four cases at every corner in run F (model bench records
+two_tone_late_0.txt). The lines are 5 MHz apart, on either side of the
+carrier; the dashed marks are the IM3 limit at -15 and +15 MHz. The products
+at -35 and +35 MHz are as high as -26 dBc at ss_cold: they come from the
+sections switching on and off with the envelope and are not held by any row
+of the specification.
 
 Layout
 ------
@@ -384,6 +395,6 @@ DRC and matches its schematic in LVS.
 Generated files
 ---------------
 
-The three curves above are drawn by tools/datasheet_plots.py from the output
+The four curves above are drawn by tools/datasheet_plots.py from the output
 folder of a whole sign-off run (``python3 tools/datasheet_plots.py --run
 build/signoff/ebeseg/spec``), and the layout plots by ``make plots``.

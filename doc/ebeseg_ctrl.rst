@@ -150,9 +150,9 @@ output stage added, against the specification's -28 dBc.
 With half set, phi is launched from the falling edge that follows, half a
 cycle later. phi therefore changes align x 6.25 ns, plus 3.125 ns with half
 set, after the samples that it belongs to. The worst remaining timing error
-is a quarter cycle (1.56 ns). The im3 run of the model is to be made with
-that worst fractional latency, and the datasheet is to state the permitted
-latency error. align and half are meant to be set while the amplifier is
+is a quarter cycle (1.56 ns). The model bench's two-tone runs are made with
+that error either way ("Envelope model", Two tones), and the datasheet gives
+the resulting IM3 and the latency error it permits. align and half are meant to be set while the amplifier is
 powered down. A change while it runs can drop or repeat one state of phi.
 
 Reset and power-down
@@ -173,11 +173,15 @@ The controller is judged by two testbenches in Icarus Verilog, run by
 ``make logic`` and by the logic bench of ``signoff sim signoff/ebeseg.toml
 logic``. The self-checking testbench (tb/ebeseg_ctrl_tb.sv) checks every
 output sample against a reference model of the rules above, and runs the
-directed cases below. Its envelope check passes the outputs through a stand-in
-for the envelope model that applies each state's nominal gain (1, 1/2, 1/4
-and 1/8 from S8 down) and requires the input sample back exactly. The
-envelope model is to take the stand-in's place, with its ports, a scale and a
-tolerance. The reset test (tb/ebeseg_ctrl_reset_tb.sv) drives every input
+directed cases below. Its envelope check passes the outputs through the
+envelope model (model/ebeseg_model.sv), run with a nominal core's parameters
+(tests/cases/ebeseg_model_nominal.params: sections A and B at 1/8 of the
+full-code gain, C at 1/4 and D at 1/2, so that the states' gains are 1, 1/2,
+1/4 and 1/8 from S8 down, with no compression or delay and a settling time
+constant of 0.03 ns). At every mid-cycle with the alignment at zero it
+requires the input sample back from the model's envelope to within 1e-6 LSB.
+The model's corner fits are judged against the transistors by the model bench
+(doc/ebeseg_model.rst), not here. The reset test (tb/ebeseg_ctrl_reset_tb.sv) drives every input
 unknown or random before and during a reset asserted mid-cycle, and counts
 every output bit that is x or z at each cycle from the reset on, 300 cycles
 past its release with known inputs.

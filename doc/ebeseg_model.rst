@@ -67,7 +67,11 @@ a missing parameter, a negative delay or a damping outside 0 to 1.
 Parameters
 ----------
 
-The file holds one ``name value`` pair a line.
+The file holds one ``name value`` pair a line; blank lines and lines that
+start with ``#`` are skipped, and a line with anything after its value is
+unreadable. Besides the fits of the model bench, one file is written by hand:
+tests/cases/ebeseg_model_nominal.params, a nominal core with which the
+controller testbench runs the model (doc/ebeseg_ctrl.rst).
 
 .. list-table::
    :header-rows: 1

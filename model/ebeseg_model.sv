@@ -144,9 +144,10 @@ module ebeseg_model #(
     end
   end
 
-  // one corner's parameters, from +ebeseg_params=FILE
+  // one corner's parameters, from +ebeseg_params=FILE: a name and a value a line;
+  // blank lines and lines that start with # are skipped
   initial begin : read_parameters
-    string path, name;
+    string path, line, name, extra;
     real value;
     int file, count, k, section, next;
     bit known;
@@ -156,10 +157,12 @@ module ebeseg_model #(
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "ebeseg_model: cannot open %0s", path);
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %f\n", name, value);
+    while ($fgets(line, file)) begin
+      if ($sscanf(line, "%s", name) < 1 || name.substr(0, 0) == "#")
+        continue;
+      count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count != 2)
-        $fatal(1, "ebeseg_model: unreadable line in %0s", path);
+        $fatal(1, "ebeseg_model: unreadable line in %0s: %0s", path, line);
       known = 1'b0;
       for (k = 0; k < COUNT; k++)
         if (name == names[k]) begin

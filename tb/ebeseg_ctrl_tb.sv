@@ -1,32 +1,5 @@
 `timescale 1ns / 1ps
 
-// nominal chain gain of each state, relative to S8
-// The envelope model takes this instance's place, with the same ports.
-module ebeseg_nominal_chain (
-  input  real  drive_i,
-  input  real  drive_q,
-  input  logic phi1,
-  input  logic phi2,
-  input  logic phi3,
-  output real  out_i,
-  output real  out_q
-);
-
-  real gain;
-
-  always @* begin
-    case ({phi3, phi2, phi1})
-      3'b111:  gain = 1.0;
-      3'b011:  gain = 0.5;
-      3'b001:  gain = 0.25;
-      default: gain = 0.125;
-    endcase
-    out_i = gain * drive_i;
-    out_q = gain * drive_q;
-  end
-
-endmodule
-
 module ebeseg_ctrl_tb;
 
   localparam real PERIOD = 6.25;
@@ -34,9 +7,12 @@ module ebeseg_ctrl_tb;
   localparam int  FULL_SCALE = 2047;
   localparam int  SETTLE = LATENCY + 2;
 
-  // envelope per input LSB in S8, and the tolerance of the comparison in LSB
-  parameter real ENVELOPE_SCALE = 1.0;
-  parameter real ENVELOPE_TOLERANCE = 0.0;
+  // envelope per input LSB, and the tolerance of the comparison in LSB; the envelope
+  // model runs with a nominal core's parameters (+ebeseg_params), whose gain from the
+  // drive in units of full code is 1 in S8, so that every state returns the input
+  // sample over full code
+  parameter real ENVELOPE_SCALE = 1.0 / 2047.0;
+  parameter real ENVELOPE_TOLERANCE = 1e-6;
 
   // thresholds of phi1, phi2, phi3 (k = 0, 1, 2)
   function automatic int threshold(input int k);
@@ -81,13 +57,15 @@ module ebeseg_ctrl_tb;
     .pd    (pd)
   );
 
-  // ideal DAC
+  // ideal DAC, in units of full code
   always @* begin
-    drive_i = $itor($signed(i_out));
-    drive_q = $itor($signed(q_out));
+    drive_i = $itor($signed(i_out)) / FULL_SCALE;
+    drive_q = $itor($signed(q_out)) / FULL_SCALE;
   end
 
-  ebeseg_nominal_chain chain (
+  // the model's enables are sampled every 0.25 ns, more than ten time constants
+  // of its settling before each mid-cycle check
+  ebeseg_model #(.STEP_NS(0.25)) chain (
     .drive_i (drive_i),
     .drive_q (drive_q),
     .phi1    (phi1),

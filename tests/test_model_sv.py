@@ -116,13 +116,23 @@ DYNAMICS_B = {"delay_on": 1.0, "delay_off": 0.7, "omega_on": 2.0, "omega_off": 7
               "damping_on": 0.8, "damping_off": 0.9}
 
 
-@pytest.mark.parametrize("fault", ["missing", "garbled", "repeated", "damping", "nofile"])
+def test_comments_and_blank_lines_are_skipped(replay, tmp_path):
+    path = parameters(tmp_path / "p.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["# a note", "", "  "] + lines[:5] + ["", "#gain_a_re 9"] + lines[5:]) + "\n")
+    _, time, out = run_replay(replay, path, ["0 1 0 1 1 1"], tmp_path)
+    assert level_at(time, out, 20) == pytest.approx(8 * UNIT, rel=1e-6)
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "trailing", "repeated", "damping", "nofile"])
 def test_bad_parameters_stop_the_model(replay, tmp_path, fault):
     path = tmp_path / "p.txt"
     if fault == "missing":
         parameters(path, skip="omega_off_c")
     elif fault == "garbled":
         parameters(path, extra=["am3_re"])
+    elif fault == "trailing":
+        parameters(path, skip="am3_re", extra=["am3_re 0 0"])
     elif fault == "repeated":
         parameters(path, extra=["am3_re 0.1"])
     elif fault == "damping":

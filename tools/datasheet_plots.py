@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import envelope  # noqa: E402
+import model_fit  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "-o", "ss_cold": "--s", "ff_hot": ":^"}
@@ -131,6 +132,37 @@ def plot_toggle(run, out, corner, events):
     plt.close(fig)
 
 
+def plot_im3(run, out, case, spacing_hz, limit_dbc):
+    """Line spectrum of one two-tone record of the model bench at each corner, in dBc."""
+    orders = range(-9, 10)
+    fig, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for shift, corner in zip((-0.6, 0.0, 0.6), CORNERS):
+        path = os.path.join(run, "model", corner, f"two_tone_{case}.txt")
+        data = np.loadtxt(path, usecols=(0, 1, 2), ndmin=2)
+        lines = model_fit.tone_lines(data[:, 0], data[:, 1] + 1j * data[:, 2], spacing_hz, orders)
+        tone = max(abs(lines[-1]), abs(lines[1]))
+        if tone == 0:
+            raise envelope.WaveError(f"{path}: no tones")
+        frequency = np.array(orders) * spacing_hz / 2e6 + shift
+        level = np.array([20 * np.log10(max(abs(lines[order]), 1e-12 * tone) / tone) for order in orders])
+        marker = STYLE[corner][-1]
+        axis.vlines(frequency, -100.0, level, color=f"C{CORNERS.index(corner)}", linewidth=1.2)
+        axis.plot(frequency, level, marker, color=f"C{CORNERS.index(corner)}", label=corner, markersize=4,
+                  linestyle="none")
+    # the limit holds the third-order products only
+    third = 1.5 * spacing_hz / 1e6
+    axis.hlines([limit_dbc, limit_dbc], [-third - 4.0, third - 4.0], [-third + 4.0, third + 4.0], color="grey",
+                linewidth=1.0, linestyle="--")
+    axis.set_ylim(-80.0, 5.0)
+    axis.set_xlabel("offset from the carrier (MHz)")
+    axis.set_ylabel("level against the stronger tone (dBc)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ebeseg_im3.png"))
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/ebeseg/spec")
@@ -141,7 +173,8 @@ def main(argv=None):
         plot_states(args.run, args.out)
         plot_toggle(args.run, args.out, "tt", [("D on, S4 to S8", 242e-9), ("D off, S8 to S4", 230e-9),
                                                ("B, C, D on after the wake", 214.5e-9)])
-    except (envelope.WaveError, OSError) as error:
+        plot_im3(args.run, args.out, "late_0", 10e6, -28.0)
+    except (envelope.WaveError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -35,53 +35,49 @@ simulate their extracted layouts (capacitance only) with the other three
 leaves as schematics. Each drawn block also passes one row of its own in
 signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-The extracted column is run E, the clean-clone run of `bash .ci/run` on the
-commit that added the replica loop's preset (10 min 10 s wall, 70.7 CPU min on
-8 cores): `signoff run signoff/ebeseg.toml`, worst over tt, ss_cold and
-ff_hot and, for the mismatch row, over 20 fixed-seed samples at tt. The
-schematic column comes from hand runs of the same decks in plain ngspice on
-the schematic at the corners named, on earlier versions; a dash means the row
-was not run on the schematic. The toggle rows (envelope_settling, cm_settling,
-successive_turn_on, skew) come from the next version, which adds a bleed to
-every loop's OTA (design note "Envelope settling at ss_cold after a wake"):
-`signoff sim signoff/ebeseg.toml toggle --corner tt`, and hand runs of the
-same deck at ss_cold and ff_hot on its extraction. The rows of the envelope
-model (model_gain, im3) come from `signoff sim signoff/ebeseg.toml model` at
-each corner on the same version (see "Envelope model"). Rows not built yet are
-listed in `signoff/pending`, with the rest of what fails. The whole run ends
-in SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
+The extracted column is run F, the clean-clone run of `bash .ci/run` on the
+commit that took the controller through the stock flow (33 min 45 s wall,
+149.8 CPU min on 8 cores): `signoff run signoff/ebeseg.toml`, worst over tt,
+ss_cold and ff_hot and, for the mismatch row, over 20 fixed-seed samples at
+tt. The circuits have not changed since. The schematic column comes from hand
+runs of the same decks in plain ngspice on the schematic at the corners
+named, on earlier versions; a dash means the row was not run on the
+schematic. The logic rows come from `signoff sim signoff/ebeseg.toml logic`
+on the version whose testbench runs the envelope model. Rows not met are
+listed in `signoff/pending`. The whole run ends in SIGNOFF OPEN, and only
+SIGNOFF PASS is signed off.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
 | function_tt, function: adjacent state pairs stepping | at least 3 | 3 (tt) | 3 at every corner | met |
-| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.42 to 0.72 (ss_cold) | met |
-| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.53 to 0.85 (ss) | met |
-| gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.51 to 5.91 | met |
-| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.33 to 6.31 | met |
-| backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.294 (tt) | met |
-| envelope_settling | at most 6 ns | - | 2.74 to 5.00 (tt), 3.65 to 5.54 (ss_cold) but 11.85 for the turn-on after the wake, 1.41 to 4.71 (ff_hot); run E before the bleed: up to 6.90 (tt) | missed, pending |
-| cm_settling | at most 10 ns | - | 2.90 to 4.71 (tt), up to 5.98 (ss_cold), up to 4.44 (ff_hot); run E: up to 8.78 | met |
+| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.44 to 0.74 (ss_cold) | met |
+| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.55 to 0.88 (ss) | met |
+| gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.52 to 5.91 | met |
+| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.43 to 6.36 | met |
+| backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.295 (tt) | met |
+| envelope_settling | at most 6 ns | - | 2.74 to 5.00 (tt), 3.65 to 5.54 (ss_cold) but 11.85 for the turn-on after the wake, 1.41 to 4.71 (ff_hot) | missed, pending |
+| cm_settling | at most 10 ns | - | 2.90 to 4.71 (tt), up to 5.98 (ss_cold), up to 4.44 (ff_hot) | met |
 | successive_turn_on (own row) | at most 6 ns | - | 5.00 after the wake and 4.60 from rest (tt), 11.85 and 5.25 (ss_cold), 4.71 and 4.44 (ff_hot) | missed, pending |
-| wake | at most 200 ns | - | 82 to 140 (ss_cold) | met |
-| power at full code (tt) | at most 50 mW | 47.2 | 47.47 | met |
-| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.67 to 76.24 | met |
-| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 62.29 to 77.29 | met |
+| wake | at most 200 ns | - | 78 to 136 (ss_cold) | met |
+| power at full code (tt) | at most 50 mW | 47.2 | 46.52 | met |
+| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.31 to 76.14 | met |
+| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 61.99 to 77.20 | met |
 | bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.995 to 100 | met |
-| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.69 to 1.74 | met |
+| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.73 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
 | skew (stretch) | at most 100 ps | - | 1018 to 1293 (ss_cold) | missed, stretch |
-| chain_shift (own row): controller samples in the function bench not shifted exactly | 0 | - | 0 at every corner (`signoff sim`, function) | met |
-| logic_bench: failed checks of the controller testbench | 0 | - | 0 of 95548 checks, Icarus, `signoff sim signoff/ebeseg.toml logic`, not run E | met |
+| chain_shift (own row): controller samples in the function bench not shifted exactly | 0 | - | 0 at every corner | met |
+| logic_bench: failed checks of the controller testbench | 0 | - | 0 of 95548 checks, Icarus, controller into the envelope model, `signoff sim signoff/ebeseg.toml logic` | met |
 | logic_reset: unknown controller outputs after reset | 0 | - | 0 over 311 cycles, same run | met |
-| flow_setup: worst setup slack of the routed controller, slow and fast | at least 0 ns | - | 0.131 (slow), 1.218 (fast), `signoff sim signoff/ebeseg.toml flow`, not run E | met |
+| flow_setup: worst setup slack of the routed controller, slow and fast | at least 0 ns | - | 0.131 (slow), 1.218 (fast) | met |
 | flow_hold: worst hold slack, same run | at least 0 ns | - | 0.586 (slow), 0.143 (fast) | met |
 | flow_routing: routing and antenna violations, same run | 0 | - | 0 | met |
-| model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | 0.013 to 0.070 (tt), up to 0.092 (ss_cold), up to 0.035 (ff_hot); model bench | met |
-| im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -32.67 (tt), -31.65 (ss_cold), -33.00 (ff_hot), with phi late; model bench | met |
+| model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | 0.013 to 0.070 (tt), up to 0.092 (ss_cold), up to 0.035 (ff_hot) | met |
+| im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -32.67 (tt), -31.65 (ss_cold), -33.00 (ff_hot), with phi late | met |
 
 Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
-bench's final level there is 2.96 dBm in run E. The crossings that came out worst in
+bench's final level there is 2.96 dBm in run F. The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
