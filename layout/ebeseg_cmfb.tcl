@@ -384,10 +384,17 @@ foreach {s order cap} {a pn 9.3 b pn 9.3 c pnnp 8 d pnnppnnp 4.2 r pn 16} {
 }
 set x_end [expr {$centre(r) + 9.0}]
 
-# vpark followers, mirrored about x_mid, tail copies above each
+# vpark followers, mirrored about x_mid, tail copies above each.  The
+# parked-gate follower is four copies of the replica's, side by side, so that
+# it drives the reservoir four times as fast at the replica's current density
+# and offset.
 set fx(r) [expr {$x_end + 6.0}]
 set x_mid [expr {$fx(r) + 6.0}]
-set fx(b) [expr {$x_mid + 6.0}]
+set b_copies 4
+set b_pitch 12.5
+for {set k 0} {$k < $b_copies} {incr k} {
+    set fx(b$k) [expr {$x_mid + 6.0 + $k * $b_pitch}]
+}
 set x_bias [expr {$x_mid - 0.52}]
 
 proc follower {f side} {
@@ -462,10 +469,21 @@ proc follower {f side} {
 }
 
 follower r -1
-follower b 1
 pin vpark m2 [at XMFRO r] 34.0
-vwire m2 [at XMFBO l] $y_vpark 32.5
-v2 [at XMFBO l] $y_vpark
+for {set k 0} {$k < $b_copies} {incr k} {
+    follower b$k 1
+    vwire m2 [at XMFB${k}O l] $y_vpark 32.5
+    v2 [at XMFB${k}O l] $y_vpark
+
+    # tail and mirror nodes of the copies joined on m3
+    set x $fx(b$k)
+    v2 $x 43.5
+    v1 $x [at XMFB${k}M gt]
+    v2 $x [at XMFB${k}M gt]
+}
+set b_last [expr {$b_copies - 1}]
+hwire m3 $fx(b0) $fx(b$b_last) 43.5 0.3
+hwire m3 $fx(b0) $fx(b$b_last) [at XMFB0M gt] 0.3
 
 # follower bias
 mos XMBB nfet_01v8 2 1 $x_mid 19.51 bottom
@@ -486,7 +504,7 @@ foreach d {XMBB XMBD} {
 # 24 um units.  Bottom plates are merged on m3; top plates drop to m4 bars
 # in the row gaps, clear of each unit's bottom-plate strip.
 set cell [makecell cap_mim_m3_1 w 24 l 24]
-set x_a [expr {$fx(b) + 8.6}]
+set x_a [expr {$fx(b$b_last) + 8.6}]
 set y_a 1.5
 set k 0
 for {set j 0} {$j < 3} {incr j} {
@@ -507,7 +525,7 @@ v3 [expr {$x_a - 1.5}] $y_vpark
 # supply straps and lines
 vwire m2 0.8 [expr {$y_vss0 - 0.3}] [expr {$y_vss2 + 0.3}] 0.8
 vwire m2 2.0 [expr {$y_vdd - 0.3}] [expr {$y_vdd + 0.3}] 0.8
-foreach y [list $y_vss0 $y_vss1 $y_vss2] end [list $x_end [expr {$fx(b) + 3.2}] $x_end] {
+foreach y [list $y_vss0 $y_vss1 $y_vss2] end [list $x_end [expr {$fx(b$b_last) + 3.2}] $x_end] {
     hwire m3 0.4 $end $y 0.3
     v2 0.8 $y
 }
@@ -522,7 +540,7 @@ hwire m3 2.6 $x_end $y_vref 0.3
 pin vbota m3 2.75 $y_vbota
 pin vref m3 2.75 $y_vref
 hwire m3 $centre(a) [expr {$x_a - 1.5}] $y_vpark 0.3
-hwire m3 [expr {$centre(r) + 2.4}] [at XMFBI x] $y_ota 0.3
+hwire m3 [expr {$centre(r) + 2.4}] [at XMFB${b_last}I x] $y_ota 0.3
 
 select top cell
 file mkdir build/layout

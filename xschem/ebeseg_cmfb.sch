@@ -42,7 +42,7 @@ T {2 um: about 2 kohm, sets vpark_ota in under 2 ns} 1140 1210 0 0 0.25 0.25 {}
 T {10 uA into pmos bias} 1060 1200 0 0 0.25 0.25 {}
 T {follower tail copies} 1540 795 0 0 0.25 0.25 {}
 T {follower inside the replica loop} 1540 1250 0 0 0.25 0.25 {}
-T {matched follower for parked gates} 2340 1250 0 0 0.25 0.25 {}
+T {matched follower for parked gates, four replica copies: 4x gm into the reservoir} 2340 1250 0 0 0.25 0.25 {}
 T {10 pF to vdd takes the switch kick} 2740 1120 0 0 0.25 0.25 {}
 N -40 60 280 60 {lab=ga_n}
 N 280 60 280 130 {lab=ga_n}
@@ -630,26 +630,26 @@ model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1640 1100 0 0 {name=l78 lab=buf_mirror_r}
 C {lab_wire.sym} 1670 1220 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {opin.sym} 2000 1090 0 0 {name=p23 lab=vpark}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 900 0 0 {name=MFBT[15:0] body=vdd W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 900 0 0 {name=MFBT[63:0] body=vdd W=2 L=0.5 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 900 0 0 {name=l80 lab=buf_bias}
 C {lab_wire.sym} 2480 970 0 0 {name=l81 lab=buf_tail_b}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2300 1030 0 0 {name=MFBI body=vdd W=8 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2300 1030 0 0 {name=MFBI body=vdd W=8 L=0.35 nf=1 mult=4
 ad=2.32 pd=16.58 as=2.32 ps=16.58
 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2280 1030 0 0 {name=l82 lab=vpark_ota}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2640 1030 0 1 {name=MFBF body=vdd W=8 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2640 1030 0 1 {name=MFBF body=vdd W=8 L=0.35 nf=1 mult=4
 ad=2.32 pd=16.58 as=2.32 ps=16.58
 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2340 1160 0 1 {name=MFBM body=vss W=32 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 2340 1160 0 1 {name=MFBM body=vss W=32 L=1 nf=1 mult=4
 ad=9.28 pd=64.58 as=9.28 ps=64.58
 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2600 1160 0 0 {name=MFBO body=vss W=32 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet3_01v8.sym} 2600 1160 0 0 {name=MFBO body=vss W=32 L=1 nf=1 mult=4
 ad=9.28 pd=64.58 as=9.28 ps=64.58
 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
