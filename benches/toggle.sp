@@ -8,15 +8,18 @@ bsn src_n 0 v = -v(src_p)
 
 * power-down from its own operating point, released at 2 ns in S1
 * B, C, D on at successive 6.25 ns samples from 202 ns, once the wake's 200 ns have passed
-* single toggles every 12 ns from S8 at 230 ns, all off to S1 at 302 ns
-* B, C, D again at successive samples from S1 at rest, from 314 ns
+* single toggles every 40 ns from S8 at 258 ns, all off to S1 at 498 ns
+* B, C, D again at successive samples from S1 at rest, from 538 ns
+* Each state is held 40 ns, so that the final value is read well after the tail with
+* which the tail bias recovers from a section toggle (about 14 ns at ss_cold); with
+* 12 ns holds the reader took that tail for the final value.
 vpd pd_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vp1 phi1_in 0 pwl(0 0 202n 0 202.1n {vdd} 278n {vdd} 278.1n 0 290n 0 290.1n {vdd}
-+ 302n {vdd} 302.1n 0 314n 0 314.1n {vdd})
-vp2 phi2_in 0 pwl(0 0 208.25n 0 208.35n {vdd} 254n {vdd} 254.1n 0 266n 0 266.1n {vdd}
-+ 302n {vdd} 302.1n 0 320.25n 0 320.35n {vdd})
-vp3 phi3_in 0 pwl(0 0 214.5n 0 214.6n {vdd} 230n {vdd} 230.1n 0 242n 0 242.1n {vdd}
-+ 302n {vdd} 302.1n 0 326.5n 0 326.6n {vdd})
+vp1 phi1_in 0 pwl(0 0 202n 0 202.1n {vdd} 418n {vdd} 418.1n 0 458n 0 458.1n {vdd}
++ 498n {vdd} 498.1n 0 538n 0 538.1n {vdd})
+vp2 phi2_in 0 pwl(0 0 208.25n 0 208.35n {vdd} 338n {vdd} 338.1n 0 378n 0 378.1n {vdd}
++ 498n {vdd} 498.1n 0 544.25n 0 544.35n {vdd})
+vp3 phi3_in 0 pwl(0 0 214.5n 0 214.6n {vdd} 258n {vdd} 258.1n 0 298n 0 298.1n {vdd}
++ 498n {vdd} 498.1n 0 550.5n 0 550.6n {vdd})
 
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
@@ -26,7 +29,7 @@ xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_du
 + v(xdut.xcore.vcas) v(xdut.vssp)
 * largest step 10 ps, 42 a carrier period: with 12 ps the function bench at tt read the
 * envelope 0.42% low against 4 ps, and its settling time the same to 0.01 ns
-.tran 2p 338.5n 0 10p
+.tran 2p 590.5n 0 10p
 
 .control
 run

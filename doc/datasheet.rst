@@ -127,8 +127,17 @@ Transistor figures are from the extracted core, in which the drivers, loops
 and output stage are simulated from their drawn layout (capacitance
 extracted) and the bias, delay cells and decoupling from their schematics;
 the model figures are from the envelope model with that corner's fit. Full
-code is the drive that gives 3 dBm in S8 at tt. The circuits have not changed
-since run F.
+code is the drive that gives 3 dBm in S8 at tt.
+
+Since run F the follower that drives the parked gates is four copies of the
+replica loop's follower, and the toggle bench holds each state 40 ns instead
+of 12 ns, so that a slow tail is no longer read as the final value. The rows
+marked (*) were run again on this version, with the same extraction:
+``signoff sim signoff/ebeseg.toml toggle --corner tt``, ``sweep --corner
+tt`` and ``backoff --corner tt``, and hand runs of the same decks in ngspice
+at ss_cold and ff_hot (toggle, sweep, wake) and at ss_cold (the replica
+loop's margin). The others are run F's, on the version before the change,
+which it leaves alone or moves by less than their last digit.
 
 .. list-table::
    :header-rows: 1
@@ -173,27 +182,27 @@ since run F.
      -
      -
      - 5.2 to 6.8
-   * - Supply power at full code (mW)
-     - 46.52
-     - 36.31
-     - 61.83
+   * - Supply power at full code (mW) (*)
+     - 47.33
+     - 36.84
+     - 62.95
      - at most 50 at tt
-   * - Supply current at -12 dBm, segmented against all on
-     - 0.295
+   * - Supply current at -12 dBm, segmented against all on (*)
+     - 0.308
      -
      -
      - at most 0.40 at tt
-   * - Envelope settling after a section toggle (ns)
-     - 2.74 to 5.00
-     - 3.65 to 5.54, and 11.85 after a wake
-     - 1.41 to 4.71
+   * - Envelope settling after a section toggle (ns) (*)
+     - 2.53 to 12.01
+     - 3.46 to 16.11
+     - 1.04 to 4.82
      - at most 6, missed
-   * - Driver common-mode settling (ns)
-     - 2.90 to 4.71
-     - 3.27 to 5.98
-     - 2.61 to 4.44
+   * - Driver common-mode settling (ns) (*)
+     - 3.02 to 4.54
+     - 3.35 to 6.04
+     - 2.56 to 4.15
      - at most 10
-   * - Wake from power-down to within 1 dB (ns)
+   * - Wake from power-down to within 1 dB (ns) (*)
      - 105
      - 136
      - 78
@@ -228,17 +237,19 @@ since run F.
      -
      - 12.6
      - 2 (stretch), missed
-   * - Control-to-envelope skew across sections (ps)
-     - 1114
-     - 1293
-     - 1018
+   * - Control-to-envelope skew across sections (ps) (*)
+     - 1093
+     - 1298
+     - 1021
      - 100 (stretch), missed
 
-The envelope settling row is missed by one event: the turn-on of B, C and D
-at successive samples 200 ns after a power-down release in S1 at ss_cold,
-whose envelope comes within 1% about 7 ns after D's edge and is still moving
-by a few tenths of a percent at the end of its 12 ns window. Every other
-toggle meets it at every corner. The design notes
+The envelope settling row is missed where B, C and D switch together: their
+tails kick the tail bias vtail, which recovers through the reference diode in
+about 25 ns at ss_cold, and section A's envelope follows it. Single toggles
+settle within 4.40 ns at tt, but B, C and D off together take 12.01 ns, on
+from rest 10.07 ns and on after a wake 7.69 ns; at ss_cold the turn-ons of C
+and D alone also miss (6.84 and 9.02 ns). Every toggle meets the row at
+ff_hot. The design notes "Tail bias recovery after several sections switch",
 "Envelope settling at ss_cold after a wake" and "Replica loop wind-up during a
 wake" hold the attempts.
 
@@ -254,8 +265,11 @@ bench).
 
 .. image:: ebeseg_toggle.png
 
-Envelope after a section toggle at tt, against its final value, with the 1%
-band (run F, toggle bench).
+Envelope after a section toggle at tt, against its level 38 to 40 ns after
+the control edge at the core pin, with the 1% band: the whole step over the
+first 12 ns (left) and the band over the 40 ns hold (right)
+(``signoff sim signoff/ebeseg.toml toggle --corner tt`` on this version). The
+switching of B, C and D together shows the tail bias recovery.
 
 Power-down and wake
 -------------------
@@ -266,7 +280,7 @@ After pd falls, the reference starts, rdy rises once the driver tails are up,
 and the sections then enable. Until rdy, the replica loop is held at a preset
 near its settled level, so parked sections are ready for a turn-on as soon as
 the wake ends. The output is within 1 dB of its final level 78 to 136 ns after
-the release (run F).
+the release (hand runs of the wake deck on this version).
 
 Segment controller interface
 ----------------------------

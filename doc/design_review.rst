@@ -153,9 +153,14 @@ Second reading of the plan
      - Parked gates are driven by a follower of vpark sized for seven
        units, outside the replica loop. The toggle bench turns B, C and D
        on at successive samples, from rest and soon after a wake in S1.
-     - toggle at every corner: B, C, D on at successive samples settles in
-       3.87 ns at tt from rest and 4.05 ns after a wake; at ss_cold 5.71 and
-       6.45 ns (open)
+     - toggle at every corner: B, C, D on at successive samples, with the
+       parked-gate follower now four copies of the replica's and 40 ns
+       holds, settles in 10.07 ns at tt from rest and 7.69 ns after a wake,
+       16.11 and 10.36 ns at ss_cold and 4.18 and 4.19 ns at ff_hot; the
+       parked gates are within 2 mV of the replica 200 ns after a wake at
+       ss_cold, and what remains is the tail bias recovery (design note
+       "Tail bias recovery after several sections switch"), open in the
+       pending list
    * - 14
      - DAC and upconverter latency that is not a whole number of 6.25 ns
        cycles leaves up to 3.1 ns of control-to-envelope error with
@@ -267,15 +272,19 @@ plain ngspice on the schematic at the corner named.
      - The reader extrapolates a tail that still shrinks geometrically over
        the last three 2 ns windows and refuses a record that is still
        moving; its tests include a 5 ns tail. The toggle bench starts in
-       power-down from its own operating point.
+       power-down from its own operating point. A tail of about 14 ns that
+       first dips and then recovers still passed within 12 ns holds, so the
+       toggle bench now holds each state 40 ns.
      - toggle at every corner on the extracted core (run D): single
        toggles 1.4 to 4.9 ns; the turn-on 200 ns after a power-down release
        in S1 was still moving 12 ns after D's edge at tt, and at ss_cold the
        record couldn't be read. The cause was the replica loop winding up
        during the wake (design note "Replica loop wind-up during a wake");
        with its fix, run E reads 6.90 ns at tt, 11.85 ns at ss_cold and
-       4.00 ns at ff_hot, still open in the pending list; tests of the
-       envelope reader, which pass
+       4.00 ns at ff_hot, still open in the pending list; with 40 ns holds
+       the turn-off of B, C and D together reads 12.01 ns at tt (``signoff
+       sim``) where run F, with 12 ns holds, read 3.69 ns; tests of the envelope reader,
+       which pass
    * - 21
      - The replica loop's margin was printed under a name no row read, and
        every margin was taken all-on.

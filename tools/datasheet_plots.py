@@ -24,6 +24,8 @@ STYLE = {"tt": "-o", "ss_cold": "--s", "ff_hot": ":^"}
 SIZE = (6.4, 3.6)
 # the sweep reader's own window at the end of each 6 ns level
 MEASURE = 3e-9
+# each state of the toggle bench is held 40 ns after its control edge
+HOLD = 40e-9
 DPI = 110
 
 
@@ -110,23 +112,28 @@ def plot_states(run, out):
 
 
 def plot_toggle(run, out, corner, events):
+    """Envelope after each event against its level at the end of the hold: whole step, and the 1% band."""
     waves = envelope.read_waves(os.path.join(run, "toggle", corner, "toggle.txt"))
     time, differential = envelope.differential(waves)
     t_env, env = envelope.envelope(time, differential)
-    fig, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    fig, (step_axis, band_axis) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for label, edge in events:
-        window = (t_env >= edge - 1e-9) & (t_env <= edge + 11e-9)
+        window = (t_env >= edge - 1e-9) & (t_env <= edge + HOLD)
         if not np.any(window):
             raise envelope.WaveError(f"toggle {corner}: nothing near {edge:g} s")
-        final = envelope.window_mean(t_env, env, edge + 10e-9, edge + 11e-9)
-        axis.plot((t_env[window] - edge) * 1e9, env[window] / final, label=label)
-    axis.axhspan(0.99, 1.01, color="grey", alpha=0.2)
-    axis.axvline(6.0, color="grey", linewidth=0.8)
-    axis.set_xlabel("time from the control edge at the core pin (ns)")
-    axis.set_ylabel("envelope / final")
-    axis.set_ylim(0.0, 2.2)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+        final = envelope.window_mean(t_env, env, edge + HOLD - 2e-9, edge + HOLD)
+        for axis in (step_axis, band_axis):
+            axis.plot((t_env[window] - edge) * 1e9, env[window] / final, label=label)
+    for axis in (step_axis, band_axis):
+        axis.axhspan(0.99, 1.01, color="grey", alpha=0.2)
+        axis.axvline(6.0, color="grey", linewidth=0.8)
+        axis.set_xlabel("time from the control edge (ns)")
+        axis.grid(True, alpha=0.3)
+    step_axis.set_xlim(-1.0, 12.0)
+    step_axis.set_ylim(0.0, 2.2)
+    step_axis.set_ylabel("envelope / level at 40 ns")
+    band_axis.set_ylim(0.96, 1.04)
+    step_axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "ebeseg_toggle.png"))
     plt.close(fig)
@@ -171,7 +178,8 @@ def main(argv=None):
     try:
         plot_sweep(args.run, args.out, [14e-9 + 6e-9 * k for k in range(9)], 6e-9)
         plot_states(args.run, args.out)
-        plot_toggle(args.run, args.out, "tt", [("D on, S4 to S8", 242e-9), ("D off, S8 to S4", 230e-9),
+        plot_toggle(args.run, args.out, "tt", [("D on, S4 to S8", 298e-9), ("D off, S8 to S4", 258e-9),
+                                               ("B, C, D off, S8 to S1", 498e-9),
                                                ("B, C, D on after the wake", 214.5e-9)])
         plot_im3(args.run, args.out, "late_0", 10e6, -28.0)
     except (envelope.WaveError, OSError, ValueError) as error:

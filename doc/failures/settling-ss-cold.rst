@@ -133,3 +133,26 @@ loop lets go.
 
 At ss_cold the envelope takes 3.0 to 4.3 ns from the control edge to half its
 step, of the 6 ns allowed. The rows stay open with these figures.
+
+The tenth attempt followed the parked gates through the wake with the loops'
+nodes saved, in hand runs at ss_cold. The replica loop itself is within 3 mV
+of its level by 200 ns after the release, but the follower that drives the
+10 pF reservoir lags it: the parked gates sat 27 mV above the replica's
+follower output at 200 ns and 37 mV above the level at which the sections
+settle. That follower carried 115 uA at ss_cold. It is now four copies of the
+replica's follower side by side (64 tail copies, input pair and mirror four
+times), so it drives the reservoir four times as fast at the replica's current
+density and offset, for about 0.8 mW more at tt. A smaller reservoir (3.5 pF
+or 1.2 pF) was tried first: it brought the parked gates closer after the wake
+but made the turn-on from rest slower, because the sections that have just
+parked then pull the reservoir further. With the four-copy follower the
+parked gates are 2 mV above the replica's output at 200 ns, the replica loop
+keeps 72.1 degrees at ss_cold and 71.0 at 1.9 V and -40 C (hand runs of the
+cmfb_loop deck), and with the 12 ns holds of the toggle bench the after-wake
+turn-on at ss_cold read 5.42 ns instead of 11.85 ns.
+
+Those 12 ns holds turned out to hide a slower tail, which is the subject of
+the design note "Tail bias recovery after several sections switch": with the
+40 ns holds that the toggle bench now uses, the after-wake turn-on reads
+7.69 ns at tt, 10.36 ns at ss_cold and 4.19 ns at ff_hot.
+

@@ -1,0 +1,120 @@
+Tail bias recovery after several sections switch
+================================================
+
+The toggle bench held each state for 12 ns and took the final value from the
+last 2 ns windows of that hold. Hand runs that hold S1 for 48 ns after B, C
+and D turn off together showed that the envelope then recovers with a time
+constant near 14 ns: at ss_cold it is 1.6% low 8 ns after the edge and still
+0.25% low 32 ns after it. Within a 12 ns hold the envelope first dips and then
+rises by less than a quarter of the 1% band from one 2 ns window to the next,
+so the reader took the dip for the final value, and run F read 3.69 ns at tt and
+5.54 ns at ss_cold. Against the level 44 to 48 ns after the edge the same
+event settles in 12.1 ns at tt, 15.3 ns at ss_cold and 4.6 ns at ff_hot
+(hand runs of the toggle deck, stopped at 350 ns with S1 held from 302 ns, on
+the extraction with the four-copy parked-gate follower).
+
+The toggle bench now holds every state for 40 ns, so that the final value is
+read after the tail. Its edges are at 202, 208.25 and 214.5 ns (B, C, D after
+the wake), then every 40 ns from 258 ns, with all three off at 498 ns and on
+again at successive samples from 538 ns. The toggle run is 590.5 ns long
+instead of 338.5 ns.
+
+Cause
+-----
+
+The drivers' tails mirror vtail, which is set by a diode-connected nfet on the
+reference current and decoupled by 20 pF (design note "Section A drifted after
+B, C and D turned off together"). Switching the tails of several sections at
+once kicks vtail by up to about 10 mV, and the node recovers through the
+diode's 1/gm with a time constant of about 25 ns at ss_cold. Section A's tail
+current follows vtail, and with it the envelope. The evidence, all in hand
+runs at ss_cold with S1 held after B, C and D turn off (settling against the
+level 44 to 48 ns after the edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling
+   * - none
+     - 15.25 ns
+   * - vtail held near its S1 level by a 20 ohm diagnostic clamp (a
+       behavioural current source, not a circuit of the product)
+     - 6.09 ns
+   * - reference current and diode twice as wide, same current density
+     - 14.17 ns
+   * - the same four times as wide
+     - 11.41 ns
+   * - four times as wide, and 10 pF on vtail instead of 20 pF
+     - 10.25 ns
+   * - 5 pF on vtail
+     - 17.01 ns
+   * - input bias resistors 7.4 times lower and 10 pF on vincm
+     - 15.21 ns
+   * - input bias resistors 15 times lower and 10 pF on vincm
+     - 14.84 ns
+
+With 12 ns holds, a cascode gate switch ten times as wide and 1.8 pF of
+decoupling on each reference gate line were also tried; both made the toggles
+read worse.
+
+With the clamp the event settles in 6.1 ns, so vtail's recovery is the cause.
+The cure needs vtail driven from an impedance near 100 ohm while the tails
+switch, ten times lower than the diode gives, without the static current that
+a diode of that gm would draw: a regulated driver for vtail with a loop of its
+own, whose stability and start-up would need their own rows, or tails whose
+switching leaves the charge on vtail unchanged. Neither is built.
+
+Figures with 40 ns holds
+------------------------
+
+``signoff sim signoff/ebeseg.toml toggle --corner tt``, and hand runs of the
+same deck at ss_cold and ff_hot on the same extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - tt
+     - ss_cold
+     - ff_hot
+   * - B, C, D on after the wake
+     - 7.69 ns
+     - 10.36 ns
+     - 4.19 ns
+   * - D off, S8 to S4
+     - 4.40
+     - 4.96
+     - 3.54
+   * - D on, S4 to S8
+     - 4.37
+     - 9.02
+     - 4.16
+   * - C off, S4 to S2
+     - 4.18
+     - 4.76
+     - 3.96
+   * - C on, S2 to S4
+     - 4.18
+     - 6.84
+     - 4.00
+   * - B off, S2 to S1
+     - 2.53
+     - 3.46
+     - 1.04
+   * - B on, S1 to S2
+     - 2.96
+     - 4.34
+     - 2.58
+   * - B, C, D off, S8 to S1
+     - 12.01
+     - 14.77
+     - 4.82
+   * - B, C, D on from rest
+     - 10.07
+     - 16.11
+     - 4.18
+
+The common modes settle within 4.54 ns at tt, 6.04 ns at ss_cold and
+4.15 ns at ff_hot. envelope_settling and successive_turn_on stay in the
+pending list with these figures.

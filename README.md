@@ -39,7 +39,15 @@ The extracted column is run F, the clean-clone run of `bash .ci/run` on the
 commit that took the controller through the stock flow (33 min 45 s wall,
 149.8 CPU min on 8 cores): `signoff run signoff/ebeseg.toml`, worst over tt,
 ss_cold and ff_hot and, for the mismatch row, over 20 fixed-seed samples at
-tt. The circuits have not changed since. The schematic column comes from hand
+tt. Since run F the follower that drives the parked gates is four copies of
+the replica's (design note "Envelope settling at ss_cold after a wake") and
+the toggle bench holds each state 40 ns instead of 12 ns (design note "Tail
+bias recovery after several sections switch"). The rows these move were run
+again on that version: the toggle rows by `signoff sim signoff/ebeseg.toml
+toggle --corner tt` and hand runs of the same deck on the same extraction at
+ss_cold and ff_hot, power by `signoff sim ... sweep --corner tt`, the wake
+and the replica loop's margin by hand runs at ss_cold, and backoff_current
+by `signoff sim ... backoff --corner tt`. The schematic column comes from hand
 runs of the same decks in plain ngspice on the schematic at the corners
 named, on earlier versions; a dash means the row was not run on the
 schematic. The logic rows come from `signoff sim signoff/ebeseg.toml logic`
@@ -54,19 +62,19 @@ SIGNOFF PASS is signed off.
 | compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.55 to 0.88 (ss) | met |
 | gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.52 to 5.91 | met |
 | gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.43 to 6.36 | met |
-| backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.295 (tt) | met |
-| envelope_settling | at most 6 ns | - | 2.74 to 5.00 (tt), 3.65 to 5.54 (ss_cold) but 11.85 for the turn-on after the wake, 1.41 to 4.71 (ff_hot) | missed, pending |
-| cm_settling | at most 10 ns | - | 2.90 to 4.71 (tt), up to 5.98 (ss_cold), up to 4.44 (ff_hot) | met |
-| successive_turn_on (own row) | at most 6 ns | - | 5.00 after the wake and 4.60 from rest (tt), 11.85 and 5.25 (ss_cold), 4.71 and 4.44 (ff_hot) | missed, pending |
+| backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.308 (tt) | met |
+| envelope_settling | at most 6 ns | - | single toggles 2.53 to 4.40 (tt), but B, C, D off 12.01, on from rest 10.07 and on after the wake 7.69; up to 16.11 (ss_cold); 1.04 to 4.82 (ff_hot) | missed, pending |
+| cm_settling | at most 10 ns | - | 3.02 to 4.54 (tt), up to 6.04 (ss_cold), up to 4.15 (ff_hot) | met |
+| successive_turn_on (own row) | at most 6 ns | - | 7.69 after the wake and 10.07 from rest (tt), 10.36 and 16.11 (ss_cold), 4.19 and 4.18 (ff_hot) | missed, pending |
 | wake | at most 200 ns | - | 78 to 136 (ss_cold) | met |
-| power at full code (tt) | at most 50 mW | 47.2 | 46.52 | met |
+| power at full code (tt) | at most 50 mW | 47.2 | 47.33 | met |
 | cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.31 to 76.14 | met |
 | cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 61.99 to 77.20 | met |
 | bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.995 to 100 | met |
 | stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.73 | met |
 | cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | 1018 to 1293 (ss_cold) | missed, stretch |
+| skew (stretch) | at most 100 ps | - | 1021 to 1298 (ss_cold) | missed, stretch |
 | chain_shift (own row): controller samples in the function bench not shifted exactly | 0 | - | 0 at every corner | met |
 | logic_bench: failed checks of the controller testbench | 0 | - | 0 of 95548 checks, Icarus, controller into the envelope model, `signoff sim signoff/ebeseg.toml logic` | met |
 | logic_reset: unknown controller outputs after reset | 0 | - | 0 over 311 cycles, same run | met |
@@ -76,8 +84,8 @@ SIGNOFF PASS is signed off.
 | model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | 0.013 to 0.070 (tt), up to 0.092 (ss_cold), up to 0.035 (ff_hot) | met |
 | im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -32.67 (tt), -31.65 (ss_cold), -33.00 (ff_hot), with phi late | met |
 
-Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the wake
-bench's final level there is 2.96 dBm in run F. The crossings that came out worst in
+Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the function
+bench's S8 output there is 2.96 dBm in run F. The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
