@@ -61,9 +61,56 @@ read worse.
 With the clamp the event settles in 6.1 ns, so vtail's recovery is the cause.
 The cure needs vtail driven from an impedance near 100 ohm while the tails
 switch, ten times lower than the diode gives, without the static current that
-a diode of that gm would draw: a regulated driver for vtail with a loop of its
-own, whose stability and start-up would need their own rows, or tails whose
-switching leaves the charge on vtail unchanged. Neither is built.
+a diode of that gm would draw.
+
+A regulated driver was tried in hand runs and is not kept. The reference
+current went into the diode's drain, now a node of its own with 4 pF to vss;
+that node drove the gate of an nfet follower (160 um by 0.15 um, 16 fingers)
+from vdd onto vtail, with a sink of two tail copies (16 um by 0.5 um,
+diode-connected, about 0.35 mA); the diode's gate stayed on vtail, which
+closes the loop. In the toggle deck with 40 ns holds at ss_cold every event
+then settled within 3.69 ns, the common modes within 6.87 ns, and the skew
+fell to 198 ps. But it moved the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep deck, hand runs
+     - Small-signal gain
+     - Compression at 6 dBm
+     - Power
+   * - run F, tt
+     - 16.27 dB
+     - 0.57 dB
+     - 46.52 mW
+   * - regulated, tt
+     - 14.94 dB
+     - 0.94 dB
+     - 45.25 mW
+   * - run F, ss_cold
+     - 17.24 dB
+     - 0.74 dB
+     - 36.31 mW
+   * - regulated, ss_cold
+     - 14.65 dB
+     - 2.73 dB
+     - 52.51 mW
+   * - regulated, low-threshold follower, ss_cold
+     - 14.97 dB
+     - 1.99 dB
+     - 34.37 mW
+
+The diode's drain now sits a follower gate-source drop above vtail, so at the
+same current its gate, and with it every tail, sits lower; and at 1.7 V the
+reference's pfets keep only 0.2 to 0.3 V, so the loop has little gain. Its
+low-frequency loop gain, broken at the follower gate (double injection, all
+sections on), was 2.9 at tt, 0.68 at ss_cold, 6.0 at ff_hot and 3.8 at ss,
+1.9 V, -40 C, with 79 to 91 degrees of margin where it crosses unity; with a
+low-threshold follower 5.6 at tt and 1.67 at ss_cold. A cascode that holds the
+diode's drain at vtail's level, so that it matches the tails again, and a
+follower with more headroom at 1.7 V are the next steps; the loop would then
+need its own stability and start-up rows. Tails whose switching leaves the
+charge on vtail unchanged are the other way. Neither is built.
 
 Figures with 40 ns holds
 ------------------------
