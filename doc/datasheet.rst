@@ -118,8 +118,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from run F, ``bash .ci/run`` on a clean clone of the commit
-that took the controller through the stock flow (spec/table.md and
+The figures come from run G, ``bash .ci/run`` on a clean clone of the commit
+that set the regulated tail bias driver aside (spec/table.md and
 spec/values.csv of its ``signoff run signoff/ebeseg.toml``), at the three
 corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and capacitors
 high; ff_hot: ff, 1.9 V, 85 C, low) and at the crossings named in the rows.
@@ -128,16 +128,6 @@ and output stage are simulated from their drawn layout (capacitance
 extracted) and the bias, delay cells and decoupling from their schematics;
 the model figures are from the envelope model with that corner's fit. Full
 code is the drive that gives 3 dBm in S8 at tt.
-
-Since run F the follower that drives the parked gates is four copies of the
-replica loop's follower, and the toggle bench holds each state 40 ns instead
-of 12 ns, so that a slow tail is no longer read as the final value. The rows
-marked (*) were run again on this version, with the same extraction:
-``signoff sim signoff/ebeseg.toml toggle --corner tt``, ``sweep --corner
-tt`` and ``backoff --corner tt``, and hand runs of the same decks in ngspice
-at ss_cold and ff_hot (toggle, sweep, wake) and at ss_cold (the replica
-loop's margin). The others are run F's, on the version before the change,
-which it leaves alone or moves by less than their last digit.
 
 .. list-table::
    :header-rows: 1
@@ -178,31 +168,31 @@ which it leaves alone or moves by less than their last digit.
      - 5.52 to 5.90
      - 5.2 to 6.8
    * - Gain steps over 20 mismatch samples (dB)
-     - 5.43 to 6.36
+     - 5.21 to 6.24
      -
      -
      - 5.2 to 6.8
-   * - Supply power at full code (mW) (*)
+   * - Supply power at full code (mW)
      - 47.33
      - 36.84
      - 62.95
      - at most 50 at tt
-   * - Supply current at -12 dBm, segmented against all on (*)
+   * - Supply current at -12 dBm, segmented against all on
      - 0.308
      -
      -
      - at most 0.40 at tt
-   * - Envelope settling after a section toggle (ns) (*)
+   * - Envelope settling after a section toggle (ns)
      - 2.53 to 12.01
      - 3.46 to 16.11
      - 1.04 to 4.82
      - at most 6, missed
-   * - Driver common-mode settling (ns) (*)
+   * - Driver common-mode settling (ns)
      - 3.02 to 4.54
      - 3.35 to 6.04
      - 2.56 to 4.15
      - at most 10
-   * - Wake from power-down to within 1 dB (ns) (*)
+   * - Wake from power-down to within 1 dB (ns)
      - 105
      - 136
      - 78
@@ -237,7 +227,7 @@ which it leaves alone or moves by less than their last digit.
      -
      - 12.6
      - 2 (stretch), missed
-   * - Control-to-envelope skew across sections (ps) (*)
+   * - Control-to-envelope skew across sections (ps)
      - 1093
      - 1298
      - 1021
@@ -253,22 +243,27 @@ ff_hot. The design notes "Tail bias recovery after several sections switch",
 "Envelope settling at ss_cold after a wake" and "Replica loop wind-up during a
 wake" hold the attempts.
 
+The least gain step over the mismatch samples, 5.21 dB, is 0.01 dB inside
+its limit. The 60 steps of the 20 samples have a mean of 5.73 dB and a
+standard deviation of 0.22 dB, so the lower limit is 2.4 standard deviations
+away and a larger sample would be expected to cross it.
+
 .. image:: ebeseg_gain_current.png
 
-Gain and supply current against output power, all sections on (run F, sweep
+Gain and supply current against output power, all sections on (run G, sweep
 bench; the grey line marks 6 dBm).
 
 .. image:: ebeseg_states.png
 
-Output and supply current in each state at full-code drive (run F, function
+Output and supply current in each state at full-code drive (run G, function
 bench).
 
 .. image:: ebeseg_toggle.png
 
 Envelope after a section toggle at tt, against its level 38 to 40 ns after
 the control edge at the core pin, with the 1% band: the whole step over the
-first 12 ns (left) and the band over the 40 ns hold (right)
-(``signoff sim signoff/ebeseg.toml toggle --corner tt`` on this version). The
+first 12 ns (left) and the band over the 40 ns hold (right) (run G, toggle
+bench). The
 switching of B, C and D together shows the tail bias recovery.
 
 Power-down and wake
@@ -280,7 +275,7 @@ After pd falls, the reference starts, rdy rises once the driver tails are up,
 and the sections then enable. Until rdy, the replica loop is held at a preset
 near its settled level, so parked sections are ready for a turn-on as soon as
 the wake ends. The output is within 1 dB of its final level 78 to 136 ns after
-the release (hand runs of the wake deck on this version).
+the release (run G).
 
 Segment controller interface
 ----------------------------
@@ -349,7 +344,7 @@ SystemVerilog model of the complex envelope. Its gains, compression, section
 delays and step shapes are fitted at each corner to whole-core transistor
 runs on the extracted blocks, and it is checked against a further transistor
 run that the fit never saw. The figures below come from the model bench of
-run F at each corner.
+run G at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -360,25 +355,25 @@ run F at each corner.
      - ff_hot
      - Limit
    * - Model against transistors, full-code gain, worst state (dB)
-     - 0.070
+     - 0.071
      - 0.092
      - 0.035
      - at most 0.5
    * - Two-tone IM3, 10 MHz apart, peak at full code, phi a quarter cycle
        late (dBc)
-     - -32.7
-     - -31.7
-     - -33.0
+     - -32.5
+     - -31.5
+     - -32.9
      - at most -28
    * - The same, phi a quarter cycle early (dBc)
-     - -41.4
-     - -45.6
-     - -39.2
+     - -41.8
+     - -44.9
+     - -39.5
      -
 
 The permitted latency error follows from these runs: with phi within a
 quarter cycle (1.56 ns) of the RF envelope either way, which the half-cycle
-alignment step always reaches, IM3 stays at -31.7 dBc or lower at every
+alignment step always reaches, IM3 stays at -31.5 dBc or lower at every
 corner. Phi late is the worse direction, because it adds to the sections' own
 turn-on delays. Larger errors were not run.
 
@@ -386,7 +381,7 @@ turn-on delays. Larger errors were not run.
 
 Spectrum of the model's output envelope for the two tones at each corner,
 phi a quarter cycle late and a sample on every envelope peak, the worst of
-the four cases at every corner in run F (model bench records
+the four cases at every corner in run G (model bench records
 two_tone_late_0.txt). The lines are 5 MHz apart, on either side of the
 carrier; the dashed marks are the IM3 limit at -15 and +15 MHz. The products
 at -35 and +35 MHz are as high as -26 dBc at ss_cold: they come from the

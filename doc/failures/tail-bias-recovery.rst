@@ -163,5 +163,6 @@ same deck at ss_cold and ff_hot on the same extraction:
      - 4.18
 
 The common modes settle within 4.54 ns at tt, 6.04 ns at ss_cold and
-4.15 ns at ff_hot. envelope_settling and successive_turn_on stay in the
+4.15 ns at ff_hot. Run G, the clean-clone run of ``bash .ci/run`` on this
+version, read the same figures at all three corners. envelope_settling and successive_turn_on stay in the
 pending list with these figures.
