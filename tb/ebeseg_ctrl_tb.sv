@@ -11,7 +11,7 @@ module ebeseg_ctrl_tb;
   // model runs with a nominal core's parameters (+ebeseg_params), whose gain from the
   // drive in units of full code is 1 in S8, so that every state returns the input
   // sample over full code
-  parameter real ENVELOPE_SCALE = 1.0 / 2047.0;
+  parameter real ENVELOPE_SCALE = 1.0 / FULL_SCALE;
   parameter real ENVELOPE_TOLERANCE = 1e-6;
 
   // thresholds of phi1, phi2, phi3 (k = 0, 1, 2)
@@ -63,8 +63,8 @@ module ebeseg_ctrl_tb;
     drive_q = $itor($signed(q_out)) / FULL_SCALE;
   end
 
-  // the model's enables are sampled every 0.25 ns, more than ten time constants
-  // of its settling before each mid-cycle check
+  // the model updates its enables every 0.25 ns; with the nominal settling time
+  // constant of 0.03 ns they have settled long before each mid-cycle check
   ebeseg_model #(.STEP_NS(0.25)) chain (
     .drive_i (drive_i),
     .drive_q (drive_q),

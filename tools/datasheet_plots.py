@@ -17,13 +17,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import envelope  # noqa: E402
+import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "-o", "ss_cold": "--s", "ff_hot": ":^"}
 SIZE = (6.4, 3.6)
-# the sweep reader's own window at the end of each 6 ns level
-MEASURE = 3e-9
 # each state of the toggle bench is held 40 ns after its control edge
 HOLD = 40e-9
 DPI = 110
@@ -61,7 +60,7 @@ def sweep_currents(run, corner, starts, dwell):
     current = envelope.supply_current(waves)
     values = []
     for start in starts:
-        first, last = envelope.state_window(start, dwell, MEASURE)
+        first, last = envelope.state_window(start, dwell, envelope.SWEEP_MEASURE)
         values.append(envelope.window_mean(time, current, first, last) * 1e3)
     return np.array(values)
 
@@ -181,7 +180,7 @@ def main(argv=None):
         plot_toggle(args.run, args.out, "tt", [("D on, S4 to S8", 298e-9), ("D off, S8 to S4", 258e-9),
                                                ("B, C, D off, S8 to S1", 498e-9),
                                                ("B, C, D on after the wake", 214.5e-9)])
-        plot_im3(args.run, args.out, "late_0", 10e6, -28.0)
+        plot_im3(args.run, args.out, "late_0", model_bench.TONE_SPACING_HZ, -28.0)
     except (envelope.WaveError, OSError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

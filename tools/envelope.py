@@ -20,6 +20,8 @@ GUARD = 0.5e-9
 
 # largest difference, against a column's full scale, of a row that only repeats its time point
 REPEAT_TOLERANCE = 1e-8
+# the sweep reader's window at the end of each level
+SWEEP_MEASURE = 3e-9
 
 
 class WaveError(Exception):
@@ -69,15 +71,29 @@ def uniform(time, values, f0=F0):
     return grid, np.interp(grid, time, values)
 
 
-def period_average(time, values, f0=F0):
-    """Moving average over one carrier period, placed at the window centre."""
+def periodic_samples(time, values, f0=F0):
+    """The record on the uniform grid, at least one carrier period long."""
     grid, samples = uniform(time, values, f0)
     if len(grid) < POINTS_PER_PERIOD:
         raise WaveError("record shorter than one carrier period")
-    kernel = np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
-    average = np.convolve(samples, kernel, mode="valid")
-    centre = grid[: len(average)] + (POINTS_PER_PERIOD - 1) * (grid[1] - grid[0]) / 2
-    return centre, average
+    return grid, samples
+
+
+def boxcar(values):
+    """Mean over each run of one carrier period of samples."""
+    return np.convolve(values, np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD, mode="valid")
+
+
+def window_centres(grid, count):
+    """Centres of the first count one-period windows on the grid."""
+    return grid[:count] + (POINTS_PER_PERIOD - 1) * (grid[1] - grid[0]) / 2
+
+
+def period_average(time, values, f0=F0):
+    """Moving average over one carrier period, placed at the window centre."""
+    grid, samples = periodic_samples(time, values, f0)
+    average = boxcar(samples)
+    return window_centres(grid, len(average)), average
 
 
 def carrier_components(time, values, f0=F0):
@@ -86,21 +102,17 @@ def carrier_components(time, values, f0=F0):
     A tone a*sin(2*pi*f0*t + p) gives a*exp(j*p). Returns the uniform grid, the
     window centres and the complex amplitude at those centres.
     """
-    grid, samples = uniform(time, values, f0)
-    if len(grid) < POINTS_PER_PERIOD:
-        raise WaveError("record shorter than one carrier period")
+    grid, samples = periodic_samples(time, values, f0)
     phase = 2 * math.pi * f0 * grid
-    kernel = np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
-    sine = 2 * np.convolve(samples * np.sin(phase), kernel, mode="valid")
-    cosine = 2 * np.convolve(samples * np.cos(phase), kernel, mode="valid")
-    centre = grid[: len(sine)] + (POINTS_PER_PERIOD - 1) * (grid[1] - grid[0]) / 2
-    return grid, centre, sine + 1j * cosine
+    sine = 2 * boxcar(samples * np.sin(phase))
+    cosine = 2 * boxcar(samples * np.cos(phase))
+    return grid, window_centres(grid, len(sine)), sine + 1j * cosine
 
 
 def envelope(time, values, f0=F0):
     """Fundamental amplitude against time."""
     _, centre, amplitude = carrier_components(time, values, f0)
-    return centre, np.hypot(amplitude.imag, amplitude.real)
+    return centre, np.abs(amplitude)
 
 
 def state_window(start, dwell, measure):
@@ -110,10 +122,11 @@ def state_window(start, dwell, measure):
 
 
 def window_mean(time, values, start, stop):
+    """Mean of a real or complex record between start and stop."""
     mask = (time >= start) & (time <= stop)
     if not np.any(mask):
         raise WaveError(f"no samples between {start:g} and {stop:g} s")
-    return float(np.mean(values[mask]))
+    return np.mean(values[mask]).item()
 
 
 def final_value(time, values, stop, band, window=2e-9):
@@ -507,7 +520,7 @@ def main(argv=None):
     p.add_argument("waves")
     p.add_argument("--starts", **floats, required=True)
     p.add_argument("--dwell", type=float, required=True)
-    p.add_argument("--measure", type=float, default=3e-9)
+    p.add_argument("--measure", type=float, default=SWEEP_MEASURE)
     p.add_argument("--full", type=int, required=True, help="index of the full-code level")
     p.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     p.add_argument("--target-dbm", type=float, default=6.0)

@@ -112,7 +112,7 @@ def characterise(folder):
     first_edge = min(switching)
 
     # compression from the sweep, in units of the full-code drive just before the first toggle
-    reference = abs(fit.complex_mean(centre, drive, (first_edge - 3.5) * 1e-9, (first_edge - GUARD) * 1e-9))
+    reference = abs(env.window_mean(centre, drive, (first_edge - 3.5) * 1e-9, (first_edge - GUARD) * 1e-9))
     windows = [((step + SWEEP_WINDOW[0]) * 1e-9, (step + SWEEP_WINDOW[1]) * 1e-9) for step in SWEEP_STEPS]
     levels, gains = fit.plateau_gains(centre, out, drive, windows)
     g0, am3, am5, misfit = fit.fit_compression(levels / reference, gains)
@@ -172,7 +172,7 @@ def replay_misfit(folder, found):
     lines = stimulus_lines(found["controls"], span_ns, grid[0] * 1e9)
     time_ns, replayed = replay(folder, "char", lines, step_ns, span_ns)
     offset_ns = (grid - grid[0]) * 1e9
-    model = np.abs(fit.boxcar(np.interp(offset_ns, time_ns, replayed.real)
+    model = np.abs(env.boxcar(np.interp(offset_ns, time_ns, replayed.real)
                               + 1j * np.interp(offset_ns, time_ns, replayed.imag)))
     record = np.abs(found["toggle_out"])
     # the model starts at rest, so its first ns are left out
@@ -180,9 +180,8 @@ def replay_misfit(folder, found):
     return math.sqrt(np.mean((model[settled] - record[settled]) ** 2)) / float(np.max(record))
 
 
-def check_gain(folder, time_ns, model_out):
+def check_gain(waves, time_ns, model_out):
     """Settled envelope of model and transistors in each state of the check run, in V."""
-    waves = read_record(os.path.join(folder, "check.txt"))
     time = waves["time"]
     t_env, level = env.envelope(time, waves["out"])
     edges = sorted(edge for index in (1, 2, 3) for edge, _ in fit.control_edges(time * 1e9, waves[f"phi{index}"])[1])
@@ -256,7 +255,7 @@ def main():
     check_controls = section_controls(waves)
     stop_ns = waves["time"][-1] * 1e9
     time_ns, model_out = replay(folder, "check", stimulus_lines(check_controls, stop_ns), 0.05, stop_ns)
-    for state, model, transistor in check_gain(folder, time_ns, model_out):
+    for state, model, transistor in check_gain(waves, time_ns, model_out):
         error = abs(20 * math.log10(model / transistor))
         print(f"check {state}: model {env.dbm(model):.3f} dBm, transistors {env.dbm(transistor):.3f} dBm")
         print(f"gain_error_db = {error:.4f}")

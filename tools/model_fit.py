@@ -3,7 +3,8 @@ import math
 
 import numpy as np
 
-from envelope import F0, POINTS_PER_PERIOD, WaveError, carrier_components, column, read_waves
+from envelope import (F0, POINTS_PER_PERIOD, WaveError, boxcar, carrier_components, column, read_waves,
+                      window_mean)
 
 SECTIONS = "abcd"
 SWITCHED = "bcd"
@@ -28,19 +29,6 @@ def complex_envelope(time, values, f0=F0):
     if len(grid) < 2 * POINTS_PER_PERIOD:
         raise WaveError("record shorter than two carrier periods")
     return grid, centre, average
-
-
-def boxcar(values):
-    """Mean over each run of one carrier period of samples."""
-    running = np.concatenate(([0], np.cumsum(values)))
-    return (running[POINTS_PER_PERIOD:] - running[:-POINTS_PER_PERIOD]) / POINTS_PER_PERIOD
-
-
-def complex_mean(time, values, start, stop):
-    mask = (time >= start) & (time <= stop)
-    if not np.any(mask):
-        raise WaveError(f"no samples between {start:g} and {stop:g} s")
-    return complex(np.mean(values[mask]))
 
 
 def control_edges(time, signal):
@@ -97,8 +85,8 @@ def plateau_gains(centre, out, drive, windows):
     """Complex gain and drive amplitude over each (start, stop) window."""
     levels, gains = [], []
     for start, stop in windows:
-        level_in = complex_mean(centre, drive, start, stop)
-        level_out = complex_mean(centre, out, start, stop)
+        level_in = window_mean(centre, drive, start, stop)
+        level_out = window_mean(centre, out, start, stop)
         if abs(level_in) == 0:
             raise WaveError(f"no drive between {start:g} and {stop:g} s")
         levels.append(abs(level_in))
