@@ -26,7 +26,7 @@ xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_du
 .save v(load_p) v(load_n) v(xdut.phi1) v(xdut.phi2) v(xdut.phi3) v(xdut.xcore.vref)
 + v(xdut.xcore.ga_p) v(xdut.xcore.ga_n) v(xdut.xcore.gb_p) v(xdut.xcore.gb_n)
 + v(xdut.xcore.gc_p) v(xdut.xcore.gc_n) v(xdut.xcore.gd_p) v(xdut.xcore.gd_n)
-+ v(xdut.xcore.vcas) v(xdut.vssp)
++ v(xdut.xcore.vcas) v(xdut.vssp) v(xdut.rfout_p) v(xdut.rfout_n)
 * largest step 10 ps, 42 a carrier period: with 12 ps the function bench at tt read the
 * envelope 0.42% low against 4 ps, and its settling time the same to 0.01 ns
 .tran 2p 590.5n 0 10p
@@ -48,8 +48,10 @@ let gd_p = v(xdut.xcore.gd_p)
 let gd_n = v(xdut.xcore.gd_n)
 let vcas = v(xdut.xcore.vcas)
 let vssp = v(xdut.vssp)
+* output-stage drains, whose common mode a toggle could move unseen in the envelope
+let drain_cm = (v(xdut.rfout_p) + v(xdut.rfout_n))/2
 set wr_singlescale
 set wr_vecnames
-wrdata toggle.txt out phi1 phi2 phi3 vref ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas vssp
+wrdata toggle.txt out phi1 phi2 phi3 vref ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas vssp drain_cm
 .endc
 .end

@@ -14,7 +14,11 @@ event settles in 12.1 ns at tt, 15.3 ns at ss_cold and 4.6 ns at ff_hot
 the extraction with the four-copy parked-gate follower).
 
 The toggle bench now holds every state for 40 ns, so that the final value is
-read after the tail. Its edges are at 202, 208.25 and 214.5 ns (B, C, D after
+read after the tail. It also records the output-stage drain common mode. In
+``signoff sim signoff/ebeseg.toml toggle --corner tt`` on the extracted core
+that common mode is within 0.5 mV of its level 4 ns after every edge and
+vssp within 0.02 mV, while vcas is still 2 to 13 mV off 6 ns after the edge;
+none of them follows the 14 ns tail of the envelope. Its edges are at 202, 208.25 and 214.5 ns (B, C, D after
 the wake), then every 40 ns from 258 ns, with all three off at 498 ns and on
 again at successive samples from 538 ns. The toggle run is 590.5 ns long
 instead of 338.5 ns.
