@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # gds is removed first and looked for after
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
