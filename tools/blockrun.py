@@ -20,8 +20,8 @@ def main(argv):
     deck, corner, outdir = argv[1], argv[2], argv[3]
     process, vdd, temp = CORNERS[corner]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    kitlib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                          os.environ.get("PDK", "sky130A"),
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kitlib = os.path.join(pdk_root, os.environ.get("PDK", "sky130A"),
                           "libs.tech/combined/sky130.lib.spice")
     os.makedirs(outdir, exist_ok=True)
 
@@ -37,9 +37,9 @@ def main(argv):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     with open(os.path.join(outdir, "run.log"), "w") as log:
-        # included files name $ROOT too, which ngspice reads from the environment
+        # included files name $ROOT and $PDK_ROOT too, which ngspice reads from the environment
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=outdir,
-                                env=dict(os.environ, ROOT=root),
+                                env=dict(os.environ, ROOT=root, PDK_ROOT=pdk_root),
                                 stdout=log, stderr=subprocess.STDOUT)
     text = open(os.path.join(outdir, "run.log")).read()
     for line in text.splitlines():

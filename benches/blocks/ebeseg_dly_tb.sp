@@ -1,18 +1,23 @@
 ebeseg_dly testbench: control to ens and park delays
+.include "$ROOT/benches/lib/ebeseg_board.spice"
 
+* supply and die ground on bondwires, as on the board
 vsup sup 0 {vdd}
-rsup sup vdd 0.5
+rsup sup sup_bond 0.5
+xbv sup_bond vdd ebeseg_bond
+xbs vss 0 ebeseg_bond
+xg1 vssp 0 ebeseg_bond
 
 * bias leaf supplies vtail and rdy
 vpd pds 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 420n 0 420.1n {vdd} 440n {vdd} 440.1n 0)
 rpd pds pd 200
-xbias vdd 0 0 pd vtail vcas vincm vbota irep rdy vpre rdyb ebeseg_bias
-xtails dtail vtail 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 m=29
-vdtail dtail 0 0.4
-xrcas rtop vcas rmid 0 sky130_fd_pr__nfet_01v8 W=3.125 L=0.15 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 nrd=0.093 nrs=0.093
-xrmain rmid rtop 0 0 sky130_fd_pr__nfet_01v8 W=3.125 L=0.15 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 nrd=0.093 nrs=0.093
+xbias vdd vss vssp pd vtail vcas vincm vbota irep rdy vpre rdyb ebeseg_bias
+xtails dtail vtail vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 m=29
+vdtail dtail vss 0.4
+xrcas rtop vcas rmid vssp sky130_fd_pr__nfet_01v8 W=3.125 L=0.15 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 nrd=0.093 nrs=0.093
+xrmain rmid rtop vssp vssp sky130_fd_pr__nfet_01v8 W=3.125 L=0.15 nf=1 ad=0.906 as=0.906 pd=6.83 ps=6.83 nrd=0.093 nrs=0.093
 vrep irep rtop 0
-ccas vcas 0 0.3p
+ccas vcas vssp 0.3p
 
 * section controls from standard-cell buffers
 vphi phis 0 pwl(0 0 300n 0 300.1n {vdd} 310n {vdd} 310.1n 0 400n 0 400.1n {vdd})
@@ -23,17 +28,17 @@ cphi1 phi1 0 2f
 cphi2 phi2 0 2f
 cphi3 phi3 0 2f
 
-xdly vdd 0 pd rdy phi1 phi2 phi3 vtail ens_a ens_b ens_c ens_d park_a park_b park_c park_d ebeseg_dly
+xdly vdd vss pd rdy phi1 phi2 phi3 vtail ens_a ens_b ens_c ens_d park_a park_b park_c park_d ebeseg_dly
 
 * drain-switch and clamp gates
-cea ens_a 0 40f
-ceb ens_b 0 40f
-cec ens_c 0 80f
-ced ens_d 0 160f
-cpa park_a 0 15f
-cpb park_b 0 15f
-cpc park_c 0 15f
-cpd park_d 0 15f
+cea ens_a vss 40f
+ceb ens_b vss 40f
+cec ens_c vss 80f
+ced ens_d vss 160f
+cpa park_a vss 15f
+cpb park_b vss 15f
+cpc park_c vss 15f
+cpd park_d vss 15f
 
 .control
 tran 5p 530n 0 10p

@@ -1,6 +1,6 @@
 ebeseg_drv and ebeseg_cmfb block bench
 .include "$ROOT/benches/lib/ebeseg_board.spice"
-.include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 .param vrefv={vdd < 1.75 ? 0.93 : (vdd > 1.85 ? 0.82 : 0.87)}
 .param vincmv={vdd < 1.75 ? 1.27 : (vdd > 1.85 ? 1.15 : 1.20)}
