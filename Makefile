@@ -10,7 +10,7 @@ DRAWN := ebeseg_drv ebeseg_cmfb ebeseg_out
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CORNER ?= tt
 
-.PHONY: all netlist layout plots sim blocks cosim logic test flow signoff ci clean
+.PHONY: all netlist layout plots sim blocks cosim logic test flow mismatch signoff ci clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -93,6 +93,20 @@ test: $(NETLISTS)
 # the controller through the stock OpenROAD flow, worked in build/flow
 flow:
 	python3 flow/run_flow.py
+
+# gain steps over 200 mismatch samples at tt, outside CI; the seed is this target's own,
+# so the samples differ from the sign-off's 20
+MISMATCH_SAMPLES ?= 200
+MISMATCH_SEED ?= 20261
+# A sample outside the limits makes signoff sim exit non-zero, and is counted below; a
+# sample that did not run is missing from values.csv, which the count refuses.
+mismatch: $(NETLISTS) $(LAYOUTS)
+	@mkdir -p build
+	-signoff sim signoff/ebeseg.toml steps --corner tt --samples $(MISMATCH_SAMPLES) \
+	  --seed $(MISMATCH_SEED) --out build/mismatch > build/mismatch.log 2>&1
+	grep -E '^(steps|row)' build/mismatch.log
+	python3 tools/mismatch.py build/mismatch/spec/values.csv signoff/ebeseg.limits.toml \
+	  gain_step_mismatch --expect $(MISMATCH_SAMPLES) --band 5.6 6.4
 
 # every configuration: each drawn block on its own, then the whole amplifier
 CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/ebeseg.toml
