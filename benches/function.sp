@@ -42,10 +42,10 @@ bsn src_n 0 v = -v(src_p)
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) i(v.xdut.xsup.vpa) v(icode) v(qcode)
-* largest step 8 ps, 52 a carrier period: the envelope reads 0.15% low against 4 ps
-* in S8 and in S4 alike (function bench at tt)
+* largest step 12 ps, 35 a carrier period: S8 reads 2.94 dBm at tt against 2.96 dBm at 8 ps in
+* run G, and the envelope 0.42% low against 4 ps
 * The first sample reaches phi after the six-cycle latency, at 40 ns, and S1 ends at 115 ns.
-.tran 2p 115n 0 8p
+.tran 2p 115n 0 12p
 
 .control
 run
@@ -55,6 +55,9 @@ let icode = v(icode)
 let qcode = v(qcode)
 set wr_singlescale
 set wr_vecnames
+* 15 digits, because ngspice steps by as little as 1e-17 s at a control edge and
+* fewer digits write such points with one time
+set numdgt=15
 wrdata function.txt out isup icode qcode
 .endc
 .end

@@ -52,6 +52,9 @@ let vssp = v(xdut.vssp)
 let drain_cm = (v(xdut.rfout_p) + v(xdut.rfout_n))/2
 set wr_singlescale
 set wr_vecnames
+* 15 digits, because ngspice steps by as little as 1e-17 s at a control edge and
+* fewer digits write such points with one time
+set numdgt=15
 wrdata toggle.txt out phi1 phi2 phi3 vref ga_p ga_n gb_p gb_n gc_p gc_n gd_p gd_n vcas vssp drain_cm
 .endc
 .end

@@ -15,9 +15,9 @@ vp3 phi3_in 0 {vdd}
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) v(xdut.pd)
-* largest step 10 ps, 42 a carrier period: with 12 ps the function bench at tt read the
-* envelope 0.42% low against 4 ps, and its settling time the same to 0.01 ns
-.tran 2p 260n 0 10p
+* largest step 12 ps, 35 a carrier period: wake at tt reads 104.6 ns against
+* 105 ns at 10 ps in run G
+.tran 2p 260n 0 12p
 
 .control
 run
@@ -25,6 +25,9 @@ let out = v(load_p) - v(load_n)
 let pd = v(xdut.pd)
 set wr_singlescale
 set wr_vecnames
+* 15 digits, because ngspice steps by as little as 1e-17 s at a control edge and
+* fewer digits write such points with one time
+set numdgt=15
 wrdata wake.txt out pd
 .endc
 .end

@@ -31,7 +31,8 @@ bp3 phi3_in 0 v = pwl(time, 0, vdd, 38n, vdd, 38.1n, 0, 78n, 0, 78.1n, vdd, 86n,
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) v(src_p) v(src_n) v(phi1_in) v(phi2_in) v(phi3_in)
-.tran 2p 193n 0 8p
+* largest step 12 ps: at tt im3 and the gain errors move by under 0.01 dB from 8 ps
+.tran 2p 193n 0 12p
 
 .control
 run

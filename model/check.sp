@@ -17,7 +17,8 @@ bp1 phi1_in 0 v = pwl(time, 0, vdd, 36n, vdd, 36.1n, 0, 1u, 0)
 xdut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n ebeseg_dut
 
 .save v(load_p) v(load_n) v(src_p) v(src_n) v(phi1_in) v(phi2_in) v(phi3_in)
-.tran 2p 48n 0 8p
+* largest step 12 ps: at tt im3 and the gain errors move by under 0.01 dB from 8 ps
+.tran 2p 48n 0 12p
 
 .control
 run
