@@ -1,26 +1,9 @@
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
-snap internal
 load ebeseg_out -silent
-
-# drawing helpers in um
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad metal2 $x $y 0.19; pad metal3 $x $y 0.17; pad via2 $x $y 0.14 }
-proc via3 {x y} { pad metal3 $x $y 0.25; pad metal4 $x $y 0.25; pad via3 $x $y 0.16 }
 
 # cut arrays over an area, both metals around them
 proc cuts {cut x1 y1 x2 y2} {
@@ -29,26 +12,6 @@ proc cuts {cut x1 y1 x2 y2} {
     rect $low [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
     rect $high [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
     rect $cut $x1 $y1 $x2 $y2
-}
-
-# kit device centred at x y, flipped top to bottom or turned a quarter on request
-proc device {name model x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$model $name {*}$args
-    select cell $name
-    if {$orient eq "flip"} { upsidedown } elseif {$orient eq "turn"} { rotate 90 }
-    set bounds [select bbox]
-    set dx [expr {[um $x] - ([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
-    set dy [expr {[um $y] - ([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-}
-
-proc pin {name layer x y {half 0.15}} {
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    label $name c $layer
-    port make
 }
 
 # rows mirror about the centre line, u counts away from it
