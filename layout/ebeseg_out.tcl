@@ -15,7 +15,7 @@ proc cuts {cut x1 y1 x2 y2} {
 }
 
 # rows mirror about the centre line, u counts away from it
-set centre 16.0
+set centre 17.875
 proc at {side u} {
     global centre
     return [expr {$side eq "p" ? $centre + $u : $centre - $u}]
@@ -38,14 +38,14 @@ set n_order {d c b d d a c d}
 # bands, distances from the centre line
 set u_cs 1.0
 set u_ca 5.4
-set u_vcas {9.55 10.05}
-set u_drain {11.6 15.6}
-set u_drain_m2 {11.6 14.6}
-set u_buses {gd_p 16.65 gd_n 17.5 gc_p 18.35 gc_n 19.2}
-set u_top 19.85
+set u_vcas {11.425 11.925}
+set u_drain {13.475 17.475}
+set u_drain_m2 {13.475 16.475}
+set u_buses {gd_p 18.525 gd_n 19.375 gc_p 20.225 gc_n 21.075}
+set u_top 21.725
 set u_band 0.6
 set u_mesh 5.0
-set u_metal5 11.0
+set u_metal5 12.875
 set x_irep 43.35
 set x_vref 44.1
 set x_strap {2.0 110.5}
@@ -145,29 +145,33 @@ foreach x $x_strap {
     rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p [lindex $u_vcas 1]]
 }
 
-# common-source device under its cascode, coordinates from each device's lower left corner
+# common-source device under its cascode; the cascode is longer and its fingers taller,
+# so x and xc are the two devices' left edges and rise is the cascode's extra height
+set ca_finger 5.0
+set ca_length 0.3
+set rise [expr {$ca_finger - 3.125}]
 proc unit {x0 side index gate_x} {
-    global u_cs u_ca u_vcas u_drain
+    global u_cs u_ca u_vcas u_drain ca_finger ca_length rise
     set orient [expr {$side eq "p" ? "none" : "flip"}]
     set tag [string toupper $side]
-    device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
+    device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005 + $rise / 2.0}]] $orient \
+        w $ca_finger l $ca_length nf 8 guard 0
     device CS$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_cs + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
     set x [expr {$x0 - 2.065}]
+    set xc [expr {$x0 - 2.505}]
+    set top [expr {$u_ca + $rise}]
 
-    # the generator contacts alternate fingers at alternate ends, so a poly bar joins them
+    # the generator contacts the short device's fingers at alternate ends, so a poly bar joins them;
+    # the cascode's are contacted at both ends
     urect poly $side [expr {$x + 0.22}] $u_cs [expr {$x + 3.91}] [expr {$u_cs + 0.36}]
     urect metal1 $side [expr {$x + 0.24}] [expr {$u_cs + 0.05}] [expr {$x + 3.41}] [expr {$u_cs + 0.28}]
-    urect poly $side [expr {$x + 0.22}] [expr {$u_ca + 3.65}] [expr {$x + 3.91}] [expr {$u_ca + 4.01}]
-    urect metal1 $side [expr {$x + 0.72}] [expr {$u_ca + 3.73}] [expr {$x + 3.89}] [lindex $u_vcas 1]
+    urect metal1 $side [expr {$xc + 0.295}] [expr {$top + 3.73}] [expr {$xc + 4.715}] [lindex $u_vcas 1]
+    urect metal1 $side [expr {$xc + 0.295}] [expr {$u_ca - 0.04}] [expr {$xc + 4.715}] [expr {$u_ca + 0.28}]
 
     # idle gate contacts between the devices, grown to the minimum metal1 area
-    for {set j 0} {$j < 8} {incr j} {
+    for {set j 1} {$j < 8} {incr j 2} {
         set xj [expr {$x + 0.385 + 0.48 * $j}]
-        if {$j % 2} {
-            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_cs + 3.73}] [expr {$xj + 0.145}] [expr {$u_cs + 4.05}]
-        } else {
-            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_ca - 0.04}] [expr {$xj + 0.145}] [expr {$u_ca + 0.28}]
-        }
+        urect metal1 $side [expr {$xj - 0.145}] [expr {$u_cs + 3.73}] [expr {$xj + 0.145}] [expr {$u_cs + 4.05}]
     }
 
     # gate drop under a drain finger, between two source straps
@@ -177,19 +181,20 @@ proc unit {x0 side index gate_x} {
 
     for {set k 0} {$k <= 8} {incr k} {
         set xk [expr {$x + 0.145 + 0.48 * $k}]
+        set xck [expr {$xc + 0.145 + 0.59 * $k}]
         if {$k % 2 == 0} {
             set cs_rows [list [expr {$u_cs + 0.6}] [expr {$u_cs + 1.5}]]
             set ca_rows [list [expr {$u_ca + 0.6}] [expr {$u_ca + 1.5}]]
             urect metal2 $side [expr {$xk - 0.13}] 0.3 [expr {$xk + 0.13}] [lindex $cs_rows 0]
         } else {
             set cs_rows [list [expr {$u_cs + 2.4}] [expr {$u_cs + 3.4}]]
-            set ca_rows [list [expr {$u_ca + 2.4}] [expr {$u_ca + 3.4}]]
+            set ca_rows [list [expr {$u_ca + 2.4}] [expr {$top + 3.4}]]
         }
-        foreach rows [list $cs_rows $ca_rows] {
+        foreach rows [list $cs_rows $ca_rows] column [list $xk $xck] {
             lassign $rows low high
-            urect metal1 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
-            urect metal2 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
-            urect via1 $side [expr {$xk - 0.13}] $low [expr {$xk + 0.13}] $high
+            urect metal1 $side [expr {$column - 0.16}] [expr {$low - 0.03}] [expr {$column + 0.16}] [expr {$high + 0.03}]
+            urect metal2 $side [expr {$column - 0.16}] [expr {$low - 0.03}] [expr {$column + 0.16}] [expr {$high + 0.03}]
+            urect via1 $side [expr {$column - 0.13}] $low [expr {$column + 0.13}] $high
         }
     }
 
@@ -201,15 +206,19 @@ proc unit {x0 side index gate_x} {
 
     # mid node plate, then the drain plate up into the bus
     urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
-    urect metal2 $side [expr {$x + 0.445}] [expr {$u_ca + 2.37}] [expr {$x + 3.685}] [expr {[lindex $u_drain 0] + 0.3}]
+    urect metal2 $side [expr {$xc - 0.02}] [expr {$u_ca + 0.57}] [expr {$xc + 5.03}] [expr {$u_ca + 1.53}]
+    urect metal2 $side [expr {$xc + 0.575}] [expr {$u_ca + 2.37}] [expr {$xc + 4.435}] [expr {[lindex $u_drain 0] + 0.3}]
 }
 
-# one-finger dummy, every terminal on vssp
-proc dummy {name x side u} {
+# one-finger dummy of either row, every terminal on vssp, strapped down to the centre band
+proc dummy {name x side u finger length} {
     set orient [expr {$side eq "p" ? "none" : "flip"}]
-    device $name sky130_fd_pr__nfet_01v8 $x [at $side [expr {$u + 2.005}]] $orient w 3.125 l 0.15 nf 1 guard 0
-    urect metal1 $side [expr {$x - 0.335}] [expr {$u + 0.05}] [expr {$x + 0.335}] [expr {$u + 3.96}]
+    set height [expr {$finger + 0.885}]
+    set half [expr {$length + 0.185}]
+    device $name sky130_fd_pr__nfet_01v8 $x [at $side [expr {$u + $height / 2.0}]] $orient w $finger l $length nf 1 guard 0
+    urect metal1 $side [expr {$x - $half}] [expr {$u + 0.05}] [expr {$x + $half}] [expr {$u + $height - 0.05}]
     via1 $x [at $side [expr {$u + 2.0}]]
+    urect metal2 $side [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$u + 2.16}]
 }
 
 foreach side {p n} order [list $p_order $n_order] {
@@ -219,10 +228,10 @@ foreach side {p n} order [list $p_order $n_order] {
         unit $x0 $side $i $gate_x
     }
     set tag [string toupper $side]
-    foreach x [list [expr {[lindex $columns 0] - 2.75}] [expr {[lindex $columns 7] + 2.75}]] names [list {0 1} {2 3}] {
-        dummy DUM$tag[lindex $names 0] $x $side $u_ca
-        dummy DUM$tag[lindex $names 1] $x $side $u_cs
-        urect metal2 $side [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$u_ca + 2.16}]
+    foreach end {0 7} sign {-1 1} names {{0 1} {2 3}} {
+        set x0 [lindex $columns $end]
+        dummy DUM$tag[lindex $names 0] [expr {$x0 + $sign * 3.265}] $side $u_ca $ca_finger $ca_length
+        dummy DUM$tag[lindex $names 1] [expr {$x0 + $sign * 2.75}] $side $u_cs 3.125 0.15
     }
 }
 
@@ -246,7 +255,7 @@ foreach {net u} $u_buses {
 # replica unit at the centre, under the filter cap
 set xl [expr {$xr - 0.365}]
 device CSR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_cs + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
-device CAR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_ca + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
+device CAR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_ca + 2.005 + $rise / 2.0}]] none w $ca_finger l $ca_length nf 1 guard 0
 
 # source down to the centre band
 urect metal1 p [expr {$xl - 0.015}] [expr {$u_cs + 0.57}] [expr {$xl + 0.305}] [expr {$u_cs + 1.53}]
@@ -256,17 +265,17 @@ urect metal2 p [expr {$xl + 0.015}] 0.3 [expr {$xl + 0.275}] [expr {$u_cs + 0.6}
 
 # mid node on the right, irep on the left around the cascode's idle gate contact
 urect metal1 p [expr {$xl + 0.66}] [expr {$u_cs + 3.0}] [expr {$xl + 0.96}] [expr {$u_ca + 1.0}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl - 0.1}] [expr {$u_ca + 0.74}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl + 0.51}] [expr {$u_cs + 3.96}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_ca + 0.44}] [expr {$xl + 0.26}] [expr {$u_ca + 0.74}]
-urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca + 3.73}] [expr {$xl + 0.51}] [lindex $u_vcas 1]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_cs + 3.73}] [expr {$xl - 0.175}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_cs + 3.73}] [expr {$xl + 0.51}] [expr {$u_cs + 3.96}]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_ca + 0.44}] [expr {$xl + 0.155}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca + $rise + 3.73}] [expr {$xl + 0.51}] [lindex $u_vcas 1]
 urect metal1 p [expr {$xl + 0.22}] [expr {$u_cs - 0.04}] [expr {$xl + 0.51}] [expr {$u_cs + 0.28}]
 urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca - 0.04}] [expr {$xl + 0.51}] [expr {$u_ca + 0.28}]
 
 # irep out to the channel left of the cap
 set y_irep [at p 5.3]
-via1 [expr {$xl - 0.25}] $y_irep
-rect metal2 $x_irep [expr {$y_irep - 0.15}] [expr {$xl - 0.25}] [expr {$y_irep + 0.15}]
+via1 [expr {$xl - 0.325}] $y_irep
+rect metal2 $x_irep [expr {$y_irep - 0.15}] [expr {$xl - 0.325}] [expr {$y_irep + 0.15}]
 via2 $x_irep $y_irep
 
 # filter resistor in two series halves across the column, filter cap over everything
