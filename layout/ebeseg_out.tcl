@@ -15,7 +15,10 @@ proc cuts {cut x1 y1 x2 y2} {
 }
 
 # rows mirror about the centre line, u counts away from it
-set centre 17.875
+set ca_finger 6.25
+set ca_length 0.3
+set rise [expr {$ca_finger - 3.125}]
+set centre [expr {16.0 + $rise}]
 proc at {side u} {
     global centre
     return [expr {$side eq "p" ? $centre + $u : $centre - $u}]
@@ -38,14 +41,28 @@ set n_order {d c b d d a c d}
 # bands, distances from the centre line
 set u_cs 1.0
 set u_ca 5.4
-set u_vcas {11.425 11.925}
-set u_drain {13.475 17.475}
-set u_drain_m2 {13.475 16.475}
-set u_buses {gd_p 18.525 gd_n 19.375 gc_p 20.225 gc_n 21.075}
-set u_top 21.725
+set u_vcas [list [expr {9.55 + $rise}] [expr {10.05 + $rise}]]
+set u_drain [list [expr {11.6 + $rise}] [expr {15.6 + $rise}]]
+set u_drain_m2 [list [expr {11.6 + $rise}] [expr {14.6 + $rise}]]
+set u_shield [expr {[lindex $u_drain 1] + 1.15}]
+
+# gate bus tracks, p nets next to the shield; every unit carries about the same length of bus,
+# a single unit as a stub and section D with a middle piece beside its full span
+set stub 36
+set middle 52
+set bus_tracks {{gd_p span} {gc_p span} {ga_p stub gb_p stub} {gd_p middle}
+    {gd_n middle} {ga_n stub gb_n stub} {gc_n span} {gd_n span}}
+set buses {}
+set u [expr {$u_shield + 1.275}]
+foreach track $bus_tracks {
+    foreach {net kind} $track { lappend buses [list $net $u $kind] }
+    set u [expr {$u + 1.5}]
+}
+set u_top [expr {$u - 0.85}]
+
 set u_band 0.6
 set u_mesh 5.0
-set u_metal5 12.875
+set u_metal5 [expr {11.0 + $rise}]
 set x_irep 43.35
 set x_vref 44.1
 set x_strap {2.0 110.5}
@@ -78,6 +95,8 @@ set line_breaks {}
 foreach {x side net} $lines { lappend line_breaks [expr {$x - 0.6}] [expr {$x + 0.6}] }
 set channel_break [list [expr {$x_irep - 0.6}] [expr {$x_vref + 0.6}]]
 set cap_break [list [expr {$plate_left - 1.3}] [expr {$plate_right + 1.3}]]
+set strap_breaks {}
+foreach x $x_strap { lappend strap_breaks [expr {$x - 0.6}] [expr {$x + 0.6}] }
 
 # substrate ties and vssp on the centre line
 rect psubdiff $left [expr {$centre - 0.25}] $right [expr {$centre + 0.25}]
@@ -116,13 +135,14 @@ rect metal5 $left [expr {$centre - $u_metal5}] $right [expr {$centre + $u_metal5
 cuts via4 [expr {$left + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$x_irep - 0.75}] [expr {$centre + $u_rows - 0.4}]
 cuts via4 [expr {$plate_right + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$right - 0.4}] [expr {$centre + $u_rows - 0.4}]
 
-# drain buses, the same breaks on both sides
+# drain buses, the same breaks on both sides; metal2 and metal3 break under the gate lines
+# to keep the gates' coupling to the drains low, because the stage's gain multiplies it
 foreach side {p n} {
     lassign $u_drain low high
     lassign $u_drain_m2 low2 high2
-    urect metal2 $side $left $low2 $right $high2
     urect metal4 $side $left $low $right $high
-    foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break]] {
+    foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break $strap_breaks]] {
+        urect metal2 $side $x1 $low2 $x2 $high2
         urect metal3 $side $x1 $low $x2 $high
         set a [expr {$x1 + 0.15}]
         set b [expr {$x2 - 0.15}]
@@ -142,14 +162,15 @@ foreach side {p n} {
     }
 }
 foreach x $x_strap {
-    rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p [lindex $u_vcas 1]]
+    rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p $u_shield]
+    via2 $x [at p $u_shield]
 }
 
+# vcas shield between the p drain bus and the gate buses, so that no bus couples to the drain more than another
+rect metal2 [lindex $x_strap 0] [at p [expr {$u_shield - 0.15}]] [lindex $x_strap 1] [at p [expr {$u_shield + 0.15}]]
+
 # common-source device under its cascode; the cascode is longer and its fingers taller,
-# so x and xc are the two devices' left edges and rise is the cascode's extra height
-set ca_finger 5.0
-set ca_length 0.3
-set rise [expr {$ca_finger - 3.125}]
+# so x and xc are the two devices' left edges
 proc unit {x0 side index gate_x} {
     global u_cs u_ca u_vcas u_drain ca_finger ca_length rise
     set orient [expr {$side eq "p" ? "none" : "flip"}]
@@ -189,6 +210,7 @@ proc unit {x0 side index gate_x} {
         } else {
             set cs_rows [list [expr {$u_cs + 2.4}] [expr {$u_cs + 3.4}]]
             set ca_rows [list [expr {$u_ca + 2.4}] [expr {$top + 3.4}]]
+            if {$k == 1 || $k == 7} { set ca_rows [list [expr {$top + 2.9}] [expr {$top + 3.4}]] }
         }
         foreach rows [list $cs_rows $ca_rows] column [list $xk $xck] {
             lassign $rows low high
@@ -204,10 +226,12 @@ proc unit {x0 side index gate_x} {
     urect via2 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
     urect via3 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
 
-    # mid node plate, then the drain plate up into the bus
+    # mid node plate, then the drain plate up into the bus, kept between the gate lines; the outer
+    # drain fingers join it by one strap
     urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
     urect metal2 $side [expr {$xc - 0.02}] [expr {$u_ca + 0.57}] [expr {$xc + 5.03}] [expr {$u_ca + 1.53}]
-    urect metal2 $side [expr {$xc + 0.575}] [expr {$u_ca + 2.37}] [expr {$xc + 4.435}] [expr {[lindex $u_drain 0] + 0.3}]
+    urect metal2 $side [expr {$x0 - 0.9}] [expr {$u_ca + 2.37}] [expr {$x0 + 0.9}] [expr {[lindex $u_drain 0] + 0.3}]
+    urect metal2 $side [expr {$xc + 0.575}] [expr {$top + 2.87}] [expr {$xc + 4.435}] [expr {$top + 3.43}]
 }
 
 # one-finger dummy of either row, every terminal on vssp, strapped down to the centre band
@@ -235,21 +259,48 @@ foreach side {p n} order [list $p_order $n_order] {
     }
 }
 
-# gate lines from the top edge down to their drops, joined by the section buses
+# gate lines from the top edge down to their drops, joined by the section buses; each dives
+# to metal1 under the p drain bus, as far from its metal4 as the stack allows
 set top [at p $u_top]
+set dive [list [at p [expr {[lindex $u_drain 0] - 0.4}]] [at p [expr {[lindex $u_drain 1] + 0.4}]]]
 foreach {x side net} $lines {
     set drop [expr {$side eq "p" ? $x - 0.04 : $x + 0.04}]
     set y [at $side [expr {$u_cs + 0.1}]]
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+    lassign $dive low high
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $low
+    rect metal3 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+    vwire metal1 $x $low $high 0.3
+    foreach end $dive {
+        via1 $x $end
+        via2 $x $end
+    }
     rect metal3 [expr {min($x, $drop) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $drop) + 0.15}] [expr {$y + 0.15}]
     pin $net metal3 $x [expr {$top - 0.15}]
 }
-foreach {net u} $u_buses {
+foreach bus $buses {
+    lassign $bus net u kind
     set taps {}
     foreach {x side name} $lines { if {$name eq $net} { lappend taps $x } }
     set taps [lsort -real $taps]
-    urect metal2 p [expr {[lindex $taps 0] - 0.3}] [expr {$u - 0.25}] [expr {[lindex $taps end] + 0.3}] [expr {$u + 0.25}]
-    foreach x $taps { via2 $x [at p $u] }
+    switch -- $kind {
+        span {
+            set x1 [expr {[lindex $taps 0] - 0.3}]
+            set x2 [expr {[lindex $taps end] + 0.3}]
+        }
+        stub {
+            set x1 [expr {[lindex $taps 0] - $stub / 2.0}]
+            set x2 [expr {[lindex $taps 0] + $stub / 2.0}]
+        }
+        middle {
+            set mean [expr {([lindex $taps 0] + [lindex $taps end]) / 2.0}]
+            set x1 [expr {$mean - $middle / 2.0}]
+            set x2 [expr {$mean + $middle / 2.0}]
+        }
+    }
+    rect metal2 $x1 [at p [expr {$u - 0.15}]] $x2 [at p [expr {$u + 0.15}]]
+    foreach x $taps {
+        if {$x > $x1 && $x < $x2} { via2 $x [at p $u] }
+    }
 }
 
 # replica unit at the centre, under the filter cap
@@ -302,9 +353,10 @@ pin irep metal3 $x_irep 0.15
 pin vref metal3 $x_vref 0.15
 foreach x $x_strap { pin vcas metal3 $x $centre }
 pin vssp metal5 $xr $centre 0.5
+set u_pin [expr {([lindex $u_drain 0] + [lindex $u_drain 1]) / 2.0}]
 foreach x [list [expr {$left + 1.0}] [expr {$right - 1.0}]] {
-    pin rfout_p metal4 $x [at p 13.6] 0.5
-    pin rfout_n metal4 $x [at n 13.6] 0.5
+    pin rfout_p metal4 $x [at p $u_pin] 0.5
+    pin rfout_n metal4 $x [at n $u_pin] 0.5
 }
 
 select top cell

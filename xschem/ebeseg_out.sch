@@ -6,7 +6,8 @@ S {}
 E {}
 T {p row, drawn order d c a d d b c d} -340 -170 0 0 0.3 0.3 {}
 T {one-finger dummies, all on vssp} -340 200 0 0 0.3 0.3 {}
-T {cascode at L 0.3, 8 fingers of 5} 1920 -10 0 0 0.3 0.3 {}
+T {cascode at L 0.3 for rout at 2.4 GHz} 1920 -40 0 0 0.3 0.3 {}
+T {8 fingers of 6.25 hold its vgs} 1920 -10 0 0 0.3 0.3 {}
 T {unit cs, 8 fingers of 3.125} 1920 110 0 0 0.3 0.3 {}
 T {replica, one finger of each unit device} 2400 -200 0 0 0.3 0.3 {}
 T {irep into the cascode drain} 2400 -160 0 0 0.3 0.3 {}
@@ -182,15 +183,15 @@ C {iopin.sym} 2400 -80 0 1 {name=p12 lab=irep}
 C {opin.sym} 2920 40 0 0 {name=p13 lab=vref}
 C {lab_pin.sym} -340 660 0 0 {name=l1 sig_type=std_logic lab=vssp}
 C {sky130_fd_pr/nfet_01v8.sym} -220 0 0 0 {name=DUMP0
-W=5
+W=6.25
 L=0.3
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=1.8125
+pd=13.08
+as=1.8125
+ps=13.08
+nrd=0.0464 nrs=0.0464
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -210,15 +211,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=CAP0
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -240,15 +241,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=gd_p}
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=CAP1
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -270,15 +271,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 200 120 0 0 {name=l5 sig_type=std_logic lab=gc_p}
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=CAP2
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -300,15 +301,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 120 0 0 {name=l7 sig_type=std_logic lab=ga_p}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=CAP3
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -330,15 +331,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 120 0 0 {name=l9 sig_type=std_logic lab=gd_p}
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=CAP4
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -360,15 +361,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 120 0 0 {name=l11 sig_type=std_logic lab=gd_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=CAP5
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -390,15 +391,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1080 120 0 0 {name=l13 sig_type=std_logic lab=gb_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=CAP6
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -420,15 +421,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1300 120 0 0 {name=l15 sig_type=std_logic lab=gc_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=CAP7
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -450,15 +451,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 120 0 0 {name=l17 sig_type=std_logic lab=gd_p}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 0 0 0 {name=DUMP2
-W=5
+W=6.25
 L=0.3
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=1.8125
+pd=13.08
+as=1.8125
+ps=13.08
+nrd=0.0464 nrs=0.0464
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -478,15 +479,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2560 0 0 0 {name=CAR
-W=5
+W=6.25
 L=0.3
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=1.8125
+pd=13.08
+as=1.8125
+ps=13.08
+nrd=0.0464 nrs=0.0464
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -516,15 +517,15 @@ mult=1
 C {lab_pin.sym} 2780 -20 0 0 {name=l19 sig_type=std_logic lab=vssp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=CREF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -220 480 0 0 {name=DUMN0
-W=5
+W=6.25
 L=0.3
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=1.8125
+pd=13.08
+as=1.8125
+ps=13.08
+nrd=0.0464 nrs=0.0464
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -544,15 +545,15 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=CAN0
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -574,15 +575,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 600 0 0 {name=l21 sig_type=std_logic lab=gd_n}
 C {sky130_fd_pr/nfet_01v8.sym} 220 480 0 0 {name=CAN1
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -604,15 +605,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 200 600 0 0 {name=l23 sig_type=std_logic lab=gc_n}
 C {sky130_fd_pr/nfet_01v8.sym} 440 480 0 0 {name=CAN2
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -634,15 +635,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 600 0 0 {name=l25 sig_type=std_logic lab=gb_n}
 C {sky130_fd_pr/nfet_01v8.sym} 660 480 0 0 {name=CAN3
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -664,15 +665,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 640 600 0 0 {name=l27 sig_type=std_logic lab=gd_n}
 C {sky130_fd_pr/nfet_01v8.sym} 880 480 0 0 {name=CAN4
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -694,15 +695,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 600 0 0 {name=l29 sig_type=std_logic lab=gd_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=CAN5
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -724,15 +725,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1080 600 0 0 {name=l31 sig_type=std_logic lab=ga_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 480 0 0 {name=CAN6
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -754,15 +755,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1300 600 0 0 {name=l33 sig_type=std_logic lab=gc_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 480 0 0 {name=CAN7
-W=40
+W=50
 L=0.3
 nf=8
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.00725 nrs=0.00725
+ad=7.25
+pd=52.32
+as=9.0625
+ps=65.4
+nrd=0.0058 nrs=0.0058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -784,15 +785,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 600 0 0 {name=l35 sig_type=std_logic lab=gd_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 480 0 0 {name=DUMN2
-W=5
+W=6.25
 L=0.3
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=1.8125
+pd=13.08
+as=1.8125
+ps=13.08
+nrd=0.0464 nrs=0.0464
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
