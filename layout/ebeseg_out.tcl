@@ -142,11 +142,9 @@ foreach side {p n} {
     lassign $u_drain_m2 low2 high2
     urect metal4 $side $left $low $right $high
     foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break $strap_breaks]] {
-        urect metal2 $side $x1 $low2 $x2 $high2
         urect metal3 $side $x1 $low $x2 $high
         set a [expr {$x1 + 0.15}]
         set b [expr {$x2 - 0.15}]
-        urect via2 $side $a [expr {$low + 0.15}] $b [expr {$high2 - 0.15}]
         urect via3 $side $a [expr {$low + 0.15}] $b [expr {$high - 0.15}]
     }
 }
@@ -230,7 +228,8 @@ proc unit {x0 side index gate_x} {
     # drain fingers join it by one strap
     urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
     urect metal2 $side [expr {$xc - 0.02}] [expr {$u_ca + 0.57}] [expr {$xc + 5.03}] [expr {$u_ca + 1.53}]
-    urect metal2 $side [expr {$x0 - 0.9}] [expr {$u_ca + 2.37}] [expr {$x0 + 0.9}] [expr {[lindex $u_drain 0] + 0.3}]
+    urect metal2 $side [expr {$x0 - 0.9}] [expr {$u_ca + 2.37}] [expr {$x0 + 0.9}] [expr {[lindex $u_drain 0] + 1.0}]
+    urect via2 $side [expr {$x0 - 0.6}] [expr {[lindex $u_drain 0] + 0.15}] [expr {$x0 + 0.6}] [expr {[lindex $u_drain 0] + 0.85}]
     urect metal2 $side [expr {$xc + 0.575}] [expr {$top + 2.87}] [expr {$xc + 4.435}] [expr {$top + 3.43}]
 }
 
