@@ -43,7 +43,6 @@ set u_cs 1.0
 set u_ca 5.4
 set u_vcas [list [expr {9.55 + $rise}] [expr {10.05 + $rise}]]
 set u_drain [list [expr {11.6 + $rise}] [expr {15.6 + $rise}]]
-set u_drain_m2 [list [expr {11.6 + $rise}] [expr {14.6 + $rise}]]
 set u_shield [expr {[lindex $u_drain 1] + 1.15}]
 
 # gate bus tracks, p nets next to the shield; every unit carries about the same length of bus,
@@ -135,11 +134,10 @@ rect metal5 $left [expr {$centre - $u_metal5}] $right [expr {$centre + $u_metal5
 cuts via4 [expr {$left + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$x_irep - 0.75}] [expr {$centre + $u_rows - 0.4}]
 cuts via4 [expr {$plate_right + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$right - 0.4}] [expr {$centre + $u_rows - 0.4}]
 
-# drain buses, the same breaks on both sides; metal2 and metal3 break under the gate lines
-# to keep the gates' coupling to the drains low, because the stage's gain multiplies it
+# drain buses in metal3 and metal4, the same breaks on both sides; metal3 breaks where the gate
+# lines pass under, to keep the gates' coupling to the drains low, because the stage's gain multiplies it
 foreach side {p n} {
     lassign $u_drain low high
-    lassign $u_drain_m2 low2 high2
     urect metal4 $side $left $low $right $high
     foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break $strap_breaks]] {
         urect metal3 $side $x1 $low $x2 $high
