@@ -18,6 +18,8 @@ proc cuts {cut x1 y1 x2 y2} {
 set ca_finger 6.25
 set ca_length 0.3
 set rise [expr {$ca_finger - 3.125}]
+set ca_pitch [expr {$ca_length + 0.29}]
+set ca_half [expr {(8 * $ca_pitch + 0.29) / 2.0}]
 set centre [expr {16.0 + $rise}]
 proc at {side u} {
     global centre
@@ -168,22 +170,24 @@ rect metal2 [lindex $x_strap 0] [at p [expr {$u_shield - 0.15}]] [lindex $x_stra
 # common-source device under its cascode; the cascode is longer and its fingers taller,
 # so x and xc are the two devices' left edges
 proc unit {x0 side index gate_x} {
-    global u_cs u_ca u_vcas u_drain ca_finger ca_length rise
+    global u_cs u_ca u_vcas u_drain ca_finger ca_length ca_pitch ca_half rise
     set orient [expr {$side eq "p" ? "none" : "flip"}]
     set tag [string toupper $side]
     device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005 + $rise / 2.0}]] $orient \
         w $ca_finger l $ca_length nf 8 guard 0
     device CS$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_cs + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
     set x [expr {$x0 - 2.065}]
-    set xc [expr {$x0 - 2.505}]
+    set xc [expr {$x0 - $ca_half}]
+    set first [expr {$xc + $ca_pitch / 2.0}]
+    set last [expr {$xc + 7.5 * $ca_pitch + 0.29}]
     set top [expr {$u_ca + $rise}]
 
     # the generator contacts the short device's fingers at alternate ends, so a poly bar joins them;
     # the cascode's are contacted at both ends
     urect poly $side [expr {$x + 0.22}] $u_cs [expr {$x + 3.91}] [expr {$u_cs + 0.36}]
     urect metal1 $side [expr {$x + 0.24}] [expr {$u_cs + 0.05}] [expr {$x + 3.41}] [expr {$u_cs + 0.28}]
-    urect metal1 $side [expr {$xc + 0.295}] [expr {$top + 3.73}] [expr {$xc + 4.715}] [lindex $u_vcas 1]
-    urect metal1 $side [expr {$xc + 0.295}] [expr {$u_ca - 0.04}] [expr {$xc + 4.715}] [expr {$u_ca + 0.28}]
+    urect metal1 $side $first [expr {$top + 3.73}] $last [lindex $u_vcas 1]
+    urect metal1 $side $first [expr {$u_ca - 0.04}] $last [expr {$u_ca + 0.28}]
 
     # idle gate contacts between the devices, grown to the minimum metal1 area
     for {set j 1} {$j < 8} {incr j 2} {
@@ -198,7 +202,7 @@ proc unit {x0 side index gate_x} {
 
     for {set k 0} {$k <= 8} {incr k} {
         set xk [expr {$x + 0.145 + 0.48 * $k}]
-        set xck [expr {$xc + 0.145 + 0.59 * $k}]
+        set xck [expr {$xc + 0.145 + $ca_pitch * $k}]
         if {$k % 2 == 0} {
             set cs_rows [list [expr {$u_cs + 0.6}] [expr {$u_cs + 1.5}]]
             set ca_rows [list [expr {$u_ca + 0.6}] [expr {$u_ca + 1.5}]]
@@ -225,10 +229,10 @@ proc unit {x0 side index gate_x} {
     # mid node plate, then the drain plate up into the bus, kept between the gate lines; the outer
     # drain fingers join it by one strap
     urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
-    urect metal2 $side [expr {$xc - 0.02}] [expr {$u_ca + 0.57}] [expr {$xc + 5.03}] [expr {$u_ca + 1.53}]
+    urect metal2 $side [expr {$x0 - $ca_half - 0.02}] [expr {$u_ca + 0.57}] [expr {$x0 + $ca_half + 0.02}] [expr {$u_ca + 1.53}]
     urect metal2 $side [expr {$x0 - 0.9}] [expr {$u_ca + 2.37}] [expr {$x0 + 0.9}] [expr {[lindex $u_drain 0] + 1.0}]
     urect via2 $side [expr {$x0 - 0.6}] [expr {[lindex $u_drain 0] + 0.15}] [expr {$x0 + 0.6}] [expr {[lindex $u_drain 0] + 0.85}]
-    urect metal2 $side [expr {$xc + 0.575}] [expr {$top + 2.87}] [expr {$xc + 4.435}] [expr {$top + 3.43}]
+    urect metal2 $side [expr {$xc + 0.145 + $ca_pitch - 0.16}] [expr {$top + 2.87}] [expr {$xc + 0.145 + 7 * $ca_pitch + 0.16}] [expr {$top + 3.43}]
 }
 
 # one-finger dummy of either row, every terminal on vssp, strapped down to the centre band
@@ -251,7 +255,7 @@ foreach side {p n} order [list $p_order $n_order] {
     set tag [string toupper $side]
     foreach end {0 7} sign {-1 1} names {{0 1} {2 3}} {
         set x0 [lindex $columns $end]
-        dummy DUM$tag[lindex $names 0] [expr {$x0 + $sign * 3.265}] $side $u_ca $ca_finger $ca_length
+        dummy DUM$tag[lindex $names 0] [expr {$x0 + $sign * ($ca_half + 0.32 + $ca_pitch / 2.0 + 0.145)}] $side $u_ca $ca_finger $ca_length
         dummy DUM$tag[lindex $names 1] [expr {$x0 + $sign * 2.75}] $side $u_cs 3.125 0.15
     }
 }
