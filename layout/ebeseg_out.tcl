@@ -14,12 +14,14 @@ proc cuts {cut x1 y1 x2 y2} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-# rows mirror about the centre line, u counts away from it
+# cascode size; its fingers are taller than the cs device's by rise, which lifts every band above it
 set ca_finger 6.25
 set ca_length 0.3
 set rise [expr {$ca_finger - 3.125}]
 set ca_pitch [expr {$ca_length + 0.29}]
 set ca_half [expr {(8 * $ca_pitch + 0.29) / 2.0}]
+
+# rows mirror about the centre line, u counts away from it
 set centre [expr {16.0 + $rise}]
 proc at {side u} {
     global centre
