@@ -6,3 +6,28 @@ Figures in the notes come from the sign-off benches on the schematic, run as
 ``signoff sim signoff/ebeseg.toml BENCH --corner CORNER`` or as part of
 ``signoff run signoff/ebeseg.toml``, before and after the change the note
 describes, unless a note names a block bench under benches/blocks.
+
+Notes
+-----
+
+- Cascode driven past the device range
+- Choke wound against the differential signal
+- Common-mode oscillation on vssp
+- Compression at the slow, hot, low-supply crossing
+- Envelope settling at ss_cold after a wake
+- Global supply symbols in a leaf schematic
+- Junction areas given as expressions were lost
+- Model decks stopped on a too-small time step
+- Output conductance of the short cascode
+- Output stage oscillated with a stiffer cascode bias
+- Parked injector gates kicked at turn-on
+- Power-down current of the delay cells
+- Replica loop margin on the extracted blocks
+- Replica loop wind-up during a wake
+- Section A drifted after B, C and D turned off together
+- Sections enabled before their tails at wake
+- Stepped source ran away after its last point
+- Supply current read through the board decoupling
+- Tail bias recovery after several sections switch
+- Unequal gate wire in the output stage
+- Wake held up by the input common mode
