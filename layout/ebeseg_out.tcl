@@ -1,26 +1,9 @@
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
-snap internal
 load ebeseg_out -silent
-
-# drawing helpers in um
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad metal2 $x $y 0.19; pad metal3 $x $y 0.17; pad via2 $x $y 0.14 }
-proc via3 {x y} { pad metal3 $x $y 0.25; pad metal4 $x $y 0.25; pad via3 $x $y 0.16 }
 
 # cut arrays over an area, both metals around them
 proc cuts {cut x1 y1 x2 y2} {
@@ -31,28 +14,15 @@ proc cuts {cut x1 y1 x2 y2} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-# kit device centred at x y, flipped top to bottom or turned a quarter on request
-proc device {name model x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$model $name {*}$args
-    select cell $name
-    if {$orient eq "flip"} { upsidedown } elseif {$orient eq "turn"} { rotate 90 }
-    set bounds [select bbox]
-    set dx [expr {[um $x] - ([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
-    set dy [expr {[um $y] - ([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-}
-
-proc pin {name layer x y {half 0.15}} {
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    label $name c $layer
-    port make
-}
+# cascode size; its fingers are taller than the cs device's by rise, which lifts every band above it
+set ca_finger 6.25
+set ca_length 0.3
+set rise [expr {$ca_finger - 3.125}]
+set ca_pitch [expr {$ca_length + 0.29}]
+set ca_half [expr {(8 * $ca_pitch + 0.29) / 2.0}]
 
 # rows mirror about the centre line, u counts away from it
-set centre 16.0
+set centre [expr {16.0 + $rise}]
 proc at {side u} {
     global centre
     return [expr {$side eq "p" ? $centre + $u : $centre - $u}]
@@ -75,14 +45,27 @@ set n_order {d c b d d a c d}
 # bands, distances from the centre line
 set u_cs 1.0
 set u_ca 5.4
-set u_vcas {9.55 10.05}
-set u_drain {11.6 15.6}
-set u_drain_m2 {11.6 14.6}
-set u_buses {gd_p 16.65 gd_n 17.5 gc_p 18.35 gc_n 19.2}
-set u_top 19.85
+set u_vcas [list [expr {9.55 + $rise}] [expr {10.05 + $rise}]]
+set u_drain [list [expr {11.6 + $rise}] [expr {15.6 + $rise}]]
+set u_shield [expr {[lindex $u_drain 1] + 1.15}]
+
+# gate bus tracks, p nets next to the shield; every unit carries about the same length of bus,
+# a single unit as a stub and section D with a middle piece beside its full span
+set stub 36
+set middle 52
+set bus_tracks {{gd_p span} {gc_p span} {ga_p stub gb_p stub} {gd_p middle}
+    {gd_n middle} {ga_n stub gb_n stub} {gc_n span} {gd_n span}}
+set buses {}
+set u [expr {$u_shield + 1.275}]
+foreach track $bus_tracks {
+    foreach {net kind} $track { lappend buses [list $net $u $kind] }
+    set u [expr {$u + 1.5}]
+}
+set u_top [expr {$u - 0.85}]
+
 set u_band 0.6
 set u_mesh 5.0
-set u_metal5 11.0
+set u_metal5 [expr {11.0 + $rise}]
 set x_irep 43.35
 set x_vref 44.1
 set x_strap {2.0 110.5}
@@ -115,6 +98,8 @@ set line_breaks {}
 foreach {x side net} $lines { lappend line_breaks [expr {$x - 0.6}] [expr {$x + 0.6}] }
 set channel_break [list [expr {$x_irep - 0.6}] [expr {$x_vref + 0.6}]]
 set cap_break [list [expr {$plate_left - 1.3}] [expr {$plate_right + 1.3}]]
+set strap_breaks {}
+foreach x $x_strap { lappend strap_breaks [expr {$x - 0.6}] [expr {$x + 0.6}] }
 
 # substrate ties and vssp on the centre line
 rect psubdiff $left [expr {$centre - 0.25}] $right [expr {$centre + 0.25}]
@@ -153,17 +138,15 @@ rect metal5 $left [expr {$centre - $u_metal5}] $right [expr {$centre + $u_metal5
 cuts via4 [expr {$left + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$x_irep - 0.75}] [expr {$centre + $u_rows - 0.4}]
 cuts via4 [expr {$plate_right + 0.4}] [expr {$centre - $u_rows + 0.4}] [expr {$right - 0.4}] [expr {$centre + $u_rows - 0.4}]
 
-# drain buses, the same breaks on both sides
+# drain buses in metal3 and metal4, the same breaks on both sides; metal3 breaks where the gate
+# lines pass under, to keep the gates' coupling to the drains low, because the stage's gain multiplies it
 foreach side {p n} {
     lassign $u_drain low high
-    lassign $u_drain_m2 low2 high2
-    urect metal2 $side $left $low2 $right $high2
     urect metal4 $side $left $low $right $high
-    foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break]] {
+    foreach {x1 x2} [islands $left $right [concat $line_breaks $channel_break $cap_break $strap_breaks]] {
         urect metal3 $side $x1 $low $x2 $high
         set a [expr {$x1 + 0.15}]
         set b [expr {$x2 - 0.15}]
-        urect via2 $side $a [expr {$low + 0.15}] $b [expr {$high2 - 0.15}]
         urect via3 $side $a [expr {$low + 0.15}] $b [expr {$high - 0.15}]
     }
 }
@@ -179,32 +162,39 @@ foreach side {p n} {
     }
 }
 foreach x $x_strap {
-    rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p [lindex $u_vcas 1]]
+    rect metal3 [expr {$x - 0.2}] [at n [lindex $u_vcas 1]] [expr {$x + 0.2}] [at p $u_shield]
+    via2 $x [at p $u_shield]
 }
 
-# common-source device under its cascode, coordinates from each device's lower left corner
+# vcas shield between the p drain bus and the gate buses, so that no bus couples to the drain more than another
+rect metal2 [lindex $x_strap 0] [at p [expr {$u_shield - 0.15}]] [lindex $x_strap 1] [at p [expr {$u_shield + 0.15}]]
+
+# common-source device under its cascode; the cascode is longer and its fingers taller,
+# so x and xc are the two devices' left edges
 proc unit {x0 side index gate_x} {
-    global u_cs u_ca u_vcas u_drain
+    global u_cs u_ca u_vcas u_drain ca_finger ca_length ca_pitch ca_half rise
     set orient [expr {$side eq "p" ? "none" : "flip"}]
     set tag [string toupper $side]
-    device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
+    device CA$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_ca + 2.005 + $rise / 2.0}]] $orient \
+        w $ca_finger l $ca_length nf 8 guard 0
     device CS$tag$index sky130_fd_pr__nfet_01v8 $x0 [at $side [expr {$u_cs + 2.005}]] $orient w 3.125 l 0.15 nf 8 guard 0
     set x [expr {$x0 - 2.065}]
+    set xc [expr {$x0 - $ca_half}]
+    set first [expr {$xc + $ca_pitch / 2.0}]
+    set last [expr {$xc + 7.5 * $ca_pitch + 0.29}]
+    set top [expr {$u_ca + $rise}]
 
-    # the generator contacts alternate fingers at alternate ends, so a poly bar joins them
+    # the generator contacts the short device's fingers at alternate ends, so a poly bar joins them;
+    # the cascode's are contacted at both ends
     urect poly $side [expr {$x + 0.22}] $u_cs [expr {$x + 3.91}] [expr {$u_cs + 0.36}]
     urect metal1 $side [expr {$x + 0.24}] [expr {$u_cs + 0.05}] [expr {$x + 3.41}] [expr {$u_cs + 0.28}]
-    urect poly $side [expr {$x + 0.22}] [expr {$u_ca + 3.65}] [expr {$x + 3.91}] [expr {$u_ca + 4.01}]
-    urect metal1 $side [expr {$x + 0.72}] [expr {$u_ca + 3.73}] [expr {$x + 3.89}] [lindex $u_vcas 1]
+    urect metal1 $side $first [expr {$top + 3.73}] $last [lindex $u_vcas 1]
+    urect metal1 $side $first [expr {$u_ca - 0.04}] $last [expr {$u_ca + 0.28}]
 
     # idle gate contacts between the devices, grown to the minimum metal1 area
-    for {set j 0} {$j < 8} {incr j} {
+    for {set j 1} {$j < 8} {incr j 2} {
         set xj [expr {$x + 0.385 + 0.48 * $j}]
-        if {$j % 2} {
-            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_cs + 3.73}] [expr {$xj + 0.145}] [expr {$u_cs + 4.05}]
-        } else {
-            urect metal1 $side [expr {$xj - 0.145}] [expr {$u_ca - 0.04}] [expr {$xj + 0.145}] [expr {$u_ca + 0.28}]
-        }
+        urect metal1 $side [expr {$xj - 0.145}] [expr {$u_cs + 3.73}] [expr {$xj + 0.145}] [expr {$u_cs + 4.05}]
     }
 
     # gate drop under a drain finger, between two source straps
@@ -214,19 +204,21 @@ proc unit {x0 side index gate_x} {
 
     for {set k 0} {$k <= 8} {incr k} {
         set xk [expr {$x + 0.145 + 0.48 * $k}]
+        set xck [expr {$xc + 0.145 + $ca_pitch * $k}]
         if {$k % 2 == 0} {
             set cs_rows [list [expr {$u_cs + 0.6}] [expr {$u_cs + 1.5}]]
             set ca_rows [list [expr {$u_ca + 0.6}] [expr {$u_ca + 1.5}]]
             urect metal2 $side [expr {$xk - 0.13}] 0.3 [expr {$xk + 0.13}] [lindex $cs_rows 0]
         } else {
             set cs_rows [list [expr {$u_cs + 2.4}] [expr {$u_cs + 3.4}]]
-            set ca_rows [list [expr {$u_ca + 2.4}] [expr {$u_ca + 3.4}]]
+            set ca_rows [list [expr {$u_ca + 2.4}] [expr {$top + 3.4}]]
+            if {$k == 1 || $k == 7} { set ca_rows [list [expr {$top + 2.9}] [expr {$top + 3.4}]] }
         }
-        foreach rows [list $cs_rows $ca_rows] {
+        foreach rows [list $cs_rows $ca_rows] column [list $xk $xck] {
             lassign $rows low high
-            urect metal1 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
-            urect metal2 $side [expr {$xk - 0.16}] [expr {$low - 0.03}] [expr {$xk + 0.16}] [expr {$high + 0.03}]
-            urect via1 $side [expr {$xk - 0.13}] $low [expr {$xk + 0.13}] $high
+            urect metal1 $side [expr {$column - 0.16}] [expr {$low - 0.03}] [expr {$column + 0.16}] [expr {$high + 0.03}]
+            urect metal2 $side [expr {$column - 0.16}] [expr {$low - 0.03}] [expr {$column + 0.16}] [expr {$high + 0.03}]
+            urect via1 $side [expr {$column - 0.13}] $low [expr {$column + 0.13}] $high
         }
     }
 
@@ -236,17 +228,24 @@ proc unit {x0 side index gate_x} {
     urect via2 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
     urect via3 $side [expr {$x0 - 0.85}] [expr {$u_cs + 0.63}] [expr {$x0 + 0.85}] [expr {$u_cs + 1.47}]
 
-    # mid node plate, then the drain plate up into the bus
+    # mid node plate, then the drain plate up into the bus, kept between the gate lines; the outer
+    # drain fingers join it by one strap
     urect metal2 $side [expr {$x - 0.02}] [expr {$u_cs + 2.37}] [expr {$x + 4.15}] [expr {$u_ca + 1.53}]
-    urect metal2 $side [expr {$x + 0.445}] [expr {$u_ca + 2.37}] [expr {$x + 3.685}] [expr {[lindex $u_drain 0] + 0.3}]
+    urect metal2 $side [expr {$x0 - $ca_half - 0.02}] [expr {$u_ca + 0.57}] [expr {$x0 + $ca_half + 0.02}] [expr {$u_ca + 1.53}]
+    urect metal2 $side [expr {$x0 - 0.9}] [expr {$u_ca + 2.37}] [expr {$x0 + 0.9}] [expr {[lindex $u_drain 0] + 1.0}]
+    urect via2 $side [expr {$x0 - 0.6}] [expr {[lindex $u_drain 0] + 0.15}] [expr {$x0 + 0.6}] [expr {[lindex $u_drain 0] + 0.85}]
+    urect metal2 $side [expr {$xc + 0.145 + $ca_pitch - 0.16}] [expr {$top + 2.87}] [expr {$xc + 0.145 + 7 * $ca_pitch + 0.16}] [expr {$top + 3.43}]
 }
 
-# one-finger dummy, every terminal on vssp
-proc dummy {name x side u} {
+# one-finger dummy of either row, every terminal on vssp, strapped down to the centre band
+proc dummy {name x side u finger length} {
     set orient [expr {$side eq "p" ? "none" : "flip"}]
-    device $name sky130_fd_pr__nfet_01v8 $x [at $side [expr {$u + 2.005}]] $orient w 3.125 l 0.15 nf 1 guard 0
-    urect metal1 $side [expr {$x - 0.335}] [expr {$u + 0.05}] [expr {$x + 0.335}] [expr {$u + 3.96}]
+    set height [expr {$finger + 0.885}]
+    set half [expr {$length + 0.185}]
+    device $name sky130_fd_pr__nfet_01v8 $x [at $side [expr {$u + $height / 2.0}]] $orient w $finger l $length nf 1 guard 0
+    urect metal1 $side [expr {$x - $half}] [expr {$u + 0.05}] [expr {$x + $half}] [expr {$u + $height - 0.05}]
     via1 $x [at $side [expr {$u + 2.0}]]
+    urect metal2 $side [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$u + 2.16}]
 }
 
 foreach side {p n} order [list $p_order $n_order] {
@@ -256,34 +255,61 @@ foreach side {p n} order [list $p_order $n_order] {
         unit $x0 $side $i $gate_x
     }
     set tag [string toupper $side]
-    foreach x [list [expr {[lindex $columns 0] - 2.75}] [expr {[lindex $columns 7] + 2.75}]] names [list {0 1} {2 3}] {
-        dummy DUM$tag[lindex $names 0] $x $side $u_ca
-        dummy DUM$tag[lindex $names 1] $x $side $u_cs
-        urect metal2 $side [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$u_ca + 2.16}]
+    foreach end {0 7} sign {-1 1} names {{0 1} {2 3}} {
+        set x0 [lindex $columns $end]
+        dummy DUM$tag[lindex $names 0] [expr {$x0 + $sign * ($ca_half + 0.32 + $ca_pitch / 2.0 + 0.145)}] $side $u_ca $ca_finger $ca_length
+        dummy DUM$tag[lindex $names 1] [expr {$x0 + $sign * 2.75}] $side $u_cs 3.125 0.15
     }
 }
 
-# gate lines from the top edge down to their drops, joined by the section buses
+# gate lines from the top edge down to their drops, joined by the section buses; each dives
+# to metal1 under the p drain bus, as far from its metal4 as the stack allows
 set top [at p $u_top]
+set dive [list [at p [expr {[lindex $u_drain 0] - 0.4}]] [at p [expr {[lindex $u_drain 1] + 0.4}]]]
 foreach {x side net} $lines {
     set drop [expr {$side eq "p" ? $x - 0.04 : $x + 0.04}]
     set y [at $side [expr {$u_cs + 0.1}]]
-    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $top
+    lassign $dive low high
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $low
+    rect metal3 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+    vwire metal1 $x $low $high 0.3
+    foreach end $dive {
+        via1 $x $end
+        via2 $x $end
+    }
     rect metal3 [expr {min($x, $drop) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $drop) + 0.15}] [expr {$y + 0.15}]
     pin $net metal3 $x [expr {$top - 0.15}]
 }
-foreach {net u} $u_buses {
+foreach bus $buses {
+    lassign $bus net u kind
     set taps {}
     foreach {x side name} $lines { if {$name eq $net} { lappend taps $x } }
     set taps [lsort -real $taps]
-    urect metal2 p [expr {[lindex $taps 0] - 0.3}] [expr {$u - 0.25}] [expr {[lindex $taps end] + 0.3}] [expr {$u + 0.25}]
-    foreach x $taps { via2 $x [at p $u] }
+    switch -- $kind {
+        span {
+            set x1 [expr {[lindex $taps 0] - 0.3}]
+            set x2 [expr {[lindex $taps end] + 0.3}]
+        }
+        stub {
+            set x1 [expr {[lindex $taps 0] - $stub / 2.0}]
+            set x2 [expr {[lindex $taps 0] + $stub / 2.0}]
+        }
+        middle {
+            set mean [expr {([lindex $taps 0] + [lindex $taps end]) / 2.0}]
+            set x1 [expr {$mean - $middle / 2.0}]
+            set x2 [expr {$mean + $middle / 2.0}]
+        }
+    }
+    rect metal2 $x1 [at p [expr {$u - 0.15}]] $x2 [at p [expr {$u + 0.15}]]
+    foreach x $taps {
+        if {$x > $x1 && $x < $x2} { via2 $x [at p $u] }
+    }
 }
 
 # replica unit at the centre, under the filter cap
 set xl [expr {$xr - 0.365}]
 device CSR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_cs + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
-device CAR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_ca + 2.005}]] none w 3.125 l 0.15 nf 1 guard 0
+device CAR sky130_fd_pr__nfet_01v8 $xr [at p [expr {$u_ca + 2.005 + $rise / 2.0}]] none w $ca_finger l $ca_length nf 1 guard 0
 
 # source down to the centre band
 urect metal1 p [expr {$xl - 0.015}] [expr {$u_cs + 0.57}] [expr {$xl + 0.305}] [expr {$u_cs + 1.53}]
@@ -293,17 +319,17 @@ urect metal2 p [expr {$xl + 0.015}] 0.3 [expr {$xl + 0.275}] [expr {$u_cs + 0.6}
 
 # mid node on the right, irep on the left around the cascode's idle gate contact
 urect metal1 p [expr {$xl + 0.66}] [expr {$u_cs + 3.0}] [expr {$xl + 0.96}] [expr {$u_ca + 1.0}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl - 0.1}] [expr {$u_ca + 0.74}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_cs + 3.73}] [expr {$xl + 0.51}] [expr {$u_cs + 3.96}]
-urect metal1 p [expr {$xl - 0.4}] [expr {$u_ca + 0.44}] [expr {$xl + 0.26}] [expr {$u_ca + 0.74}]
-urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca + 3.73}] [expr {$xl + 0.51}] [lindex $u_vcas 1]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_cs + 3.73}] [expr {$xl - 0.175}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_cs + 3.73}] [expr {$xl + 0.51}] [expr {$u_cs + 3.96}]
+urect metal1 p [expr {$xl - 0.475}] [expr {$u_ca + 0.44}] [expr {$xl + 0.155}] [expr {$u_ca + 0.74}]
+urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca + $rise + 3.73}] [expr {$xl + 0.51}] [lindex $u_vcas 1]
 urect metal1 p [expr {$xl + 0.22}] [expr {$u_cs - 0.04}] [expr {$xl + 0.51}] [expr {$u_cs + 0.28}]
 urect metal1 p [expr {$xl + 0.22}] [expr {$u_ca - 0.04}] [expr {$xl + 0.51}] [expr {$u_ca + 0.28}]
 
 # irep out to the channel left of the cap
 set y_irep [at p 5.3]
-via1 [expr {$xl - 0.25}] $y_irep
-rect metal2 $x_irep [expr {$y_irep - 0.15}] [expr {$xl - 0.25}] [expr {$y_irep + 0.15}]
+via1 [expr {$xl - 0.325}] $y_irep
+rect metal2 $x_irep [expr {$y_irep - 0.15}] [expr {$xl - 0.325}] [expr {$y_irep + 0.15}]
 via2 $x_irep $y_irep
 
 # filter resistor in two series halves across the column, filter cap over everything
@@ -330,9 +356,10 @@ pin irep metal3 $x_irep 0.15
 pin vref metal3 $x_vref 0.15
 foreach x $x_strap { pin vcas metal3 $x $centre }
 pin vssp metal5 $xr $centre 0.5
+set u_pin [expr {([lindex $u_drain 0] + [lindex $u_drain 1]) / 2.0}]
 foreach x [list [expr {$left + 1.0}] [expr {$right - 1.0}]] {
-    pin rfout_p metal4 $x [at p 13.6] 0.5
-    pin rfout_n metal4 $x [at n 13.6] 0.5
+    pin rfout_p metal4 $x [at p $u_pin] 0.5
+    pin rfout_n metal4 $x [at n $u_pin] 0.5
 }
 
 select top cell
