@@ -1,3 +1,4 @@
+source layout/draw.tcl
 drc off
 cellname rename (UNNAMED) ebeseg_cmfb
 load ebeseg_cmfb
@@ -6,54 +7,19 @@ proc g {v} {
     return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
-        [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {w 0.26}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-proc vwire {layer x y1 y2 {w 0.26}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
-proc pad {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# vias and their landing pads
-proc v1 {x y} {
+# via1 whose m1 landing is short and wide, for a gate contact or strip end
+# that sits close to other m1 above or below
+proc via1_flat {x y} {
     rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     pad via1 $x $y 0.13
 }
 
-proc v2 {x y} {
-    pad m2 $x $y 0.19
-    pad m3 $x $y 0.19
-    pad via2 $x $y 0.14
-}
-
-proc v3 {x y} {
-    pad m3 $x $y 0.25
-    pad m4 $x $y 0.21
-    pad via3 $x $y 0.16
-}
-
 # from m1 at y1 to an m3 line at y2
 proc drop {x y1 y2} {
-    v1 $x $y1
-    vwire m2 $x $y1 $y2
-    v2 $x $y2
-}
-
-proc pin {name layer x y} {
-    pad $layer $x $y 0.15
-    label $name c $layer
-    port make
+    via1 $x $y1
+    vwire m2 $x $y1 $y2 0.26
+    via2 $x $y2
 }
 
 # device cells
@@ -189,24 +155,24 @@ proc section {s cx order cap} {
     set xp {}
     set xn {}
     foreach x [lrange $xs 1 end-1] side [split $order ""] {
-        v1 $x $yb
+        via1 $x $yb
         if {$side eq "p"} {
-            vwire m2 $x [expr {$y_gp - 0.13}] $yb
+            vwire m2 $x [expr {$y_gp - 0.13}] $yb 0.26
             lappend xp $x
         } else {
-            vwire m2 $x $yb [expr {$yb + 0.9}]
-            v2 $x [expr {$yb + 0.9}]
+            vwire m2 $x $yb [expr {$yb + 0.9}] 0.26
+            via2 $x [expr {$yb + 0.9}]
             vwire m3 $x [expr {$y_gn - 0.15}] [expr {$yb + 0.9}] 0.3
             lappend xn $x
         }
     }
-    hwire m2 [expr {$cx - 4.0}] [expr {[lindex $xp end] + 0.13}] $y_gp
+    hwire m2 [expr {$cx - 4.0}] [expr {[lindex $xp end] + 0.13}] $y_gp 0.26
     hwire m3 [expr {$cx - 3.0}] [expr {[lindex $xn end] + 0.15}] $y_gn 0.3
     pin g${s}_p m2 [expr {$cx - 4.0}] $y_gp
     pin g${s}_n m3 [expr {$cx - 3.0}] $y_gn
     set xr [expr {$cx + ($n / 2.0) * $pitch_res + 0.05}]
-    v1 $xr [expr {$y_res + 7.18}]
-    v2 $xr [expr {$y_res + 7.18}]
+    via1 $xr [expr {$y_res + 7.18}]
+    via2 $xr [expr {$y_res + 7.18}]
 
     # tail and enable
     mos XMO${S}T nfet_01v8 2 1 $cx $y_tail both
@@ -215,27 +181,27 @@ proc section {s cx order cap} {
     hwire m1 [at XMO${S}T r] [at XMO${S}E l] $y_tail 0.23
     tie XMO${S}E r bottom
     foreach x [list [expr {$cx + 0.5}] [expr {$cx + 2.25}]] {
-        v1 $x $y_vss1
-        v2 $x $y_vss1
+        via1 $x $y_vss1
+        via2 $x $y_vss1
     }
 
     # input pair, sources inside
     mos XMO${S}S nfet_01v8_lvt 2 0.5 [expr {$cx - 1.4}] $y_pair bottom viagb 0
     mos XMO${S}R nfet_01v8_lvt 2 0.5 [expr {$cx + 1.4}] $y_pair bottom viagb 0
     hwire m1 [at XMO${S}S r] [at XMO${S}R l] $y_pair 0.23
-    v1 [expr {$cx - 0.3}] $y_pair
+    via1 [expr {$cx - 0.3}] $y_pair
     rect m2 [expr {[at XMO${S}T l] - 0.13}] $y_tail [expr {$cx - 0.3}] [expr {$y_pair + 0.13}]
-    v1 [at XMO${S}T l] $y_tail
+    via1 [at XMO${S}T l] $y_tail
     drop [at XMO${S}R x] [at XMO${S}R gb] $y_vref
     set xg [at XMO${S}S x]
     set xv [expr {max(min($xg, $last), $first)}]
-    v1 $xv $ys
-    hwire m2 $xg $xv $ys
-    vwire m2 $xg $ys [at XMO${S}S gb]
-    v1 $xg [at XMO${S}S gb]
+    via1 $xv $ys
+    hwire m2 $xg $xv $ys 0.26
+    vwire m2 $xg $ys [at XMO${S}S gb] 0.26
+    via1 $xg [at XMO${S}S gb]
     foreach x [list [expr {$cx - 0.8}] [expr {$cx + 0.8}]] {
-        v1 $x $y_vss2
-        v2 $x $y_vss2
+        via1 $x $y_vss2
+        via2 $x $y_vss2
     }
 
     # mirror load
@@ -247,12 +213,12 @@ proc section {s cx order cap} {
     hwire m1 [at XMO${S}D x] [at XMO${S}O x] [at XMO${S}D gb] 0.23
     set y1 [expr {$y_pair + 0.85}]
     set y2 [expr {[at XMO${S}D gb] + 0.17}]
-    v1 [at XMO${S}S l] $y1
-    v1 [at XMO${S}D l] $y2
-    vwire m2 [at XMO${S}S l] $y1 [expr {$y2 + 0.13}]
+    via1 [at XMO${S}S l] $y1
+    via1 [at XMO${S}D l] $y2
+    vwire m2 [at XMO${S}S l] $y1 [expr {$y2 + 0.13}] 0.26
     foreach x [list [expr {$cx - 1.85}] [expr {$cx + 1.85}]] {
-        v1 $x $y_vdd
-        v2 $x $y_vdd
+        via1 $x $y_vdd
+        via2 $x $y_vdd
     }
     rect nwell [expr {[at XMO${S}D x] - 1.155}] [at XMO${S}D bot] \
         [expr {[at XMO${S}O x] + 1.155}] [at XMO${S}D top]
@@ -266,24 +232,24 @@ proc section {s cx order cap} {
     set cell [makecell nfet_01v8 w 0.42 l 8 nf 1 guard 1 topc 1 botc 0 \
         viagt 100 viagb 0]
     place XMO${S}K $cell $xk $y_bleed 90
-    v1 $xd [expr {$y_bleed + 4.145}]
-    hwire m2 $xd [at XMO${S}S l] [expr {$y_bleed + 4.145}]
+    via1 $xd [expr {$y_bleed + 4.145}]
+    hwire m2 $xd [at XMO${S}S l] [expr {$y_bleed + 4.145}] 0.26
     drop [expr {$xk + 0.33}] [expr {$y_bleed - 3.6}] $y_vbota
     drop $xd [expr {$y_bleed - 4.145}] $y_vss1
-    v1 [expr {$xk + 0.84}] $y_vss1
-    v2 [expr {$xk + 0.84}] $y_vss1
+    via1 [expr {$xk + 0.84}] $y_vss1
+    via2 [expr {$xk + 0.84}] $y_vss1
 
     # output: a section's injector gate, or vpark_ota in the replica loop
     set xo [expr {$cx + 2.4}]
     set yo [expr {$y_pmos + 0.4}]
     hwire m1 [at XMO${S}O r] $xo $yo 0.23
-    v1 $xo $yo
+    via1 $xo $yo
     if {$s eq "r"} {
-        v1 [at XMO${S}R r] $y_pair
-        v1 [at XMO${S}O r] $y_pmos
-        vwire m2 [at XMO${S}R r] $y_pair $y_pmos
-        vwire m2 $xo $yo [expr {$y_cap - 1.6}]
-        v2 $xo $y_ota
+        via1 [at XMO${S}R r] $y_pair
+        via1_flat [at XMO${S}O r] $y_pmos
+        vwire m2 [at XMO${S}R r] $y_pair $y_pmos 0.26
+        vwire m2 $xo $yo [expr {$y_cap - 1.6}] 0.26
+        via2 $xo $y_ota
 
         # pins end just over the replica cap, which reaches above y_top
         set yp [expr {$y_cap + $cap + 1.0}]
@@ -295,23 +261,23 @@ proc section {s cx order cap} {
         mos XMRH nfet_01v8 2 0.15 $xw $y_pair top
         hwire m1 [at XMO${S}R r] [at XMRH l] $y_pair 0.23
         drop [expr {$cx + 4.8}] [at XMRH rb] $y_vss1
-        v1 [at XMRH r] $y_pair
-        hwire m2 [at XMRH r] $xs $y_pair
-        vwire m2 $xs $y_pair $yp
+        via1 [at XMRH r] $y_pair
+        hwire m2 [at XMRH r] $xs $y_pair 0.26
+        vwire m2 $xs $y_pair $yp 0.26
         pin vpre m2 $xs [expr {$yp - 0.15}]
         hwire m1 [at XMRH x] $xk [at XMRH gt] 0.23
-        v1 $xk [at XMRH gt]
-        vwire m2 $xk [at XMRH gt] $yp
+        via1 $xk [at XMRH gt]
+        vwire m2 $xk [at XMRH gt] $yp 0.26
         pin rdyb m2 $xk [expr {$yp - 0.15}]
 
         # enable on rdy
         set xe [expr {$cx + 3.4}]
-        v1 [at XMO${S}E x] [at XMO${S}E gt]
-        hwire m2 [at XMO${S}E x] $xe [at XMO${S}E gt]
-        vwire m2 $xe [at XMO${S}E gt] $yp
+        via1_flat [at XMO${S}E x] [at XMO${S}E gt]
+        hwire m2 [at XMO${S}E x] $xe [at XMO${S}E gt] 0.26
+        vwire m2 $xe [at XMO${S}E gt] $yp 0.26
         pin rdy m2 $xe [expr {$yp - 0.15}]
     } else {
-        vwire m2 $xo $yo $y_top
+        vwire m2 $xo $yo $y_top 0.26
         pin ig_$s m2 $xo [expr {$y_top - 0.15}]
 
         # park switch
@@ -320,16 +286,16 @@ proc section {s cx order cap} {
         mos XMP${S}P pfet_01v8 8 0.15 $xw 33.2 top
         hwire m1 [at XMO${S}R r] [at XMP${S}N l] $y_pair 0.23
         hwire m1 [at XMO${S}O r] [at XMP${S}P l] $yo 0.23
-        v1 [at XMP${S}N l] $y_pair
-        v1 [at XMP${S}P l] $yo
-        vwire m2 [at XMP${S}N l] $y_pair $yo
+        via1 [at XMP${S}N l] $y_pair
+        via1 [at XMP${S}P l] $yo
+        vwire m2 [at XMP${S}N l] $y_pair $yo 0.26
         set xb [expr {$cx + 5.6}]
         foreach {d y} [list XMP${S}N 23.0 XMP${S}P 34.0] {
-            v1 [at $d r] $y
-            hwire m2 [at $d r] $xb $y
+            via1 [at $d r] $y
+            hwire m2 [at $d r] $xb $y 0.26
         }
-        vwire m2 $xb 23.0 34.0
-        v2 $xb $y_vpark
+        vwire m2 $xb 23.0 34.0 0.26
+        via2 $xb $y_vpark
         drop [expr {$cx + 4.8}] [at XMP${S}N rb] $y_vss1
         drop [expr {$cx + 4.7}] [at XMP${S}P rb] $y_vdd
 
@@ -342,8 +308,8 @@ proc section {s cx order cap} {
         tie XMPINV${S} r top
         vwire m1 $xi [at XMNINV${S} gt] [at XMPINV${S} gb] 0.23
         hwire m1 [at XMP${S}N x] $xk [at XMP${S}N gt] 0.23
-        v1 $xk [at XMP${S}N gt]
-        vwire m2 $xk [at XMP${S}N gt] $y_top
+        via1 $xk [at XMP${S}N gt]
+        vwire m2 $xk [at XMP${S}N gt] $y_top 0.26
         pin park_$s m2 $xk [expr {$y_top - 0.15}]
         drop [expr {$cx + 7.8}] [at XMNINV${S} rb] $y_vss1
         drop [expr {$cx + 7.75}] [at XMPINV${S} rt] $y_vdd
@@ -351,15 +317,15 @@ proc section {s cx order cap} {
         # parkb to the enable and the p switch, across on m3
         set xd [at XMNINV${S} l]
         set xe [at XMO${S}E x]
-        v1 $xd $y_pair
-        v1 $xd [at XMPINV${S} y]
-        vwire m2 $xd $y_parkb [at XMP${S}P gt]
-        v2 $xd $y_parkb
-        v1 [at XMP${S}P x] [at XMP${S}P gt]
-        hwire m2 [at XMP${S}P x] $xd [at XMP${S}P gt]
-        v1 $xe [at XMO${S}E gt]
-        vwire m2 $xe [at XMO${S}E gt] $y_parkb
-        v2 $xe $y_parkb
+        via1 $xd $y_pair
+        via1 $xd [at XMPINV${S} y]
+        vwire m2 $xd $y_parkb [at XMP${S}P gt] 0.26
+        via2 $xd $y_parkb
+        via1 [at XMP${S}P x] [at XMP${S}P gt]
+        hwire m2 [at XMP${S}P x] $xd [at XMP${S}P gt] 0.26
+        via1_flat $xe [at XMO${S}E gt]
+        vwire m2 $xe [at XMO${S}E gt] $y_parkb 0.26
+        via2 $xe $y_parkb
         hwire m3 $xe $xd $y_parkb 0.3
         rect nwell [at XMO${S}O x] 28.0 [expr {$xi + 1.055}] [at XMO${S}D top]
     }
@@ -369,8 +335,8 @@ proc section {s cx order cap} {
     set xc [expr {$cx + 2.9}]
     set yc [expr {$y_cap + $cap / 2 + 0.2}]
     place XCC${S} $cell $xc $yc
-    v2 $xo [expr {$y_cap - 1.6}]
-    v3 $xo [expr {$y_cap - 1.6}]
+    via2 $xo [expr {$y_cap - 1.6}]
+    via3 $xo [expr {$y_cap - 1.6}]
     vwire m4 $xo [expr {$y_cap - 1.6}] [expr {$yc - $cap / 2 + 0.6}] 0.42
     set xv [expr {$xc - $cap / 2 + 0.2}]
     rect m3 [expr {$xv - 0.3}] $y_vdd [expr {$xv + 0.3}] [expr {$y_cap + 0.5}]
@@ -419,8 +385,8 @@ proc follower {f side} {
     hwire m1 [at XMF${F}M x] [at XMF${F}O x] [at XMF${F}M gt] 0.23
     foreach d {M O} {
         set xs [expr {[at XMF${F}$d x] + ([at XMF${F}$d x] < $x ? 1.215 : -1.215)}]
-        v1 $xs $y_vss1
-        v2 $xs $y_vss1
+        via1 $xs $y_vss1
+        via2 $xs $y_vss1
     }
     hwire m1 [at XMF${F}I $near(I)] [at XMF${F}F $near(F)] $y_input 0.23
     diode XMF${F}F $far(F) bottom
@@ -428,16 +394,16 @@ proc follower {f side} {
     foreach a {I F} b {M O} {
         set xa [at XMF${F}$a $far($a)]
         set xb [at XMF${F}$b $far($b)]
-        v1 $xb 32.5
-        v1 $xa 36.3
-        vwire m2 $xb 32.5 36.43
-        hwire m2 $xb $xa 36.3
+        via1 $xb 32.5
+        via1 $xa 36.3
+        vwire m2 $xb 32.5 36.43 0.26
+        hwire m2 $xb $xa 36.3 0.26
     }
     rect nwell [expr {$x - 5.13}] [at XMF${F}I bot] [expr {$x + 5.13}] 61.34
     set xv [expr {$x + 5.6 * $side}]
     hwire m1 [expr {$x - 2.3}] [expr {$x + 2.3}] [at XMF${F}I rt] 0.23
     hwire m1 $xv [at XMF${F}I x] [at XMF${F}I rt] 0.23
-    v1 $xv [at XMF${F}I rt]
+    via1 $xv [at XMF${F}I rt]
 
     # sixteen tail copies in four rows, mirrored with the follower
     set drain [expr {$side < 0 ? "l" : "r"}]
@@ -450,36 +416,36 @@ proc follower {f side} {
             incr k
             mos $d pfet_01v8 2 0.5 [expr {$x + $dx}] $y bottom
             tie $d $source top
-            v1 [at $d $drain] $y
+            via1 [at $d $drain] $y
             lappend xs [at $d $drain]
         }
-        hwire m2 [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] $y
+        hwire m2 [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] $y 0.26
         set gy [expr {$y - 1.32}]
         hwire m1 [expr {$x - 3.9}] [expr {$x + 3.9}] $gy 0.23
         hwire m1 [expr {$x - 3.9 * $side}] $x_bias $gy 0.23
-        v1 $x_bias $gy
+        via1 $x_bias $gy
         set ry [expr {$y + 1.475}]
         hwire m1 $xv [expr {$x - 4.84 * $side}] $ry 0.23
-        v1 $xv $ry
+        via1 $xv $ry
     }
-    v1 $x $y_input
-    vwire m2 $x $y_input [lindex $rows end]
+    via1 $x $y_input
+    vwire m2 $x $y_input [lindex $rows end] 0.26
     vwire m2 $xv [expr {$y_vdd - 0.2}] [expr {[lindex $rows end] + 1.475}] 0.3
-    v2 $xv $y_vdd
+    via2 $xv $y_vdd
 }
 
 follower r -1
 pin vpark m2 [at XMFRO r] 34.0
 for {set k 0} {$k < $b_copies} {incr k} {
     follower b$k 1
-    vwire m2 [at XMFB${k}O l] $y_vpark 32.5
-    v2 [at XMFB${k}O l] $y_vpark
+    vwire m2 [at XMFB${k}O l] $y_vpark 32.5 0.26
+    via2 [at XMFB${k}O l] $y_vpark
 
     # tail and mirror nodes of the copies joined on m3
     set x $fx(b$k)
-    v2 $x 43.5
-    v1 $x [at XMFB${k}M gt]
-    v2 $x [at XMFB${k}M gt]
+    via2 $x 43.5
+    via1 $x [at XMFB${k}M gt]
+    via2 $x [at XMFB${k}M gt]
 }
 set b_last [expr {$b_copies - 1}]
 hwire m3 $fx(b0) $fx(b$b_last) 43.5 0.3
@@ -492,12 +458,12 @@ drop $x_mid [at XMBB gb] $y_vbota
 tie XMBB r top
 tie XMBD r top
 diode XMBD l bottom
-v1 [at XMBB l] 19.51
-v1 [at XMBD l] 28.9
-vwire m2 $x_bias 19.51 [expr {[lindex $rows end] - 1.32}]
+via1 [at XMBB l] 19.51
+via1 [at XMBD l] 28.9
+vwire m2 $x_bias 19.51 [expr {[lindex $rows end] - 1.32}] 0.26
 foreach d {XMBB XMBD} {
-    v1 [at $d r] [at $d rt]
-    v2 [at $d r] [at $d rt]
+    via1 [at $d r] [at $d rt]
+    via2 [at $d r] [at $d rt]
 }
 
 # vpark_buf reservoir: the generator stops at 30 um, so 72 x 72 is nine
@@ -520,17 +486,17 @@ for {set j 0} {$j < 3} {incr j} {
 }
 rect m3 $x_a $y_a [expr {$x_a + 80.18}] [expr {$y_a + 75.8}]
 vwire m4 [expr {$x_a - 1.5}] [expr {$y_a - 0.9}] [expr {$y_a + 25.7 * 2 - 0.4}] 0.5
-v3 [expr {$x_a - 1.5}] $y_vpark
+via3 [expr {$x_a - 1.5}] $y_vpark
 
 # supply straps and lines
 vwire m2 0.8 [expr {$y_vss0 - 0.3}] [expr {$y_vss2 + 0.3}] 0.8
 vwire m2 2.0 [expr {$y_vdd - 0.3}] [expr {$y_vdd + 0.3}] 0.8
 foreach y [list $y_vss0 $y_vss1 $y_vss2] end [list $x_end [expr {$fx(b$b_last) + 3.2}] $x_end] {
     hwire m3 0.4 $end $y 0.3
-    v2 0.8 $y
+    via2 0.8 $y
 }
 hwire m3 1.6 [expr {$x_a + 0.5}] $y_vdd 0.3
-v2 2.0 $y_vdd
+via2 2.0 $y_vdd
 pin vss m2 0.8 $y_vss1
 pin vdd m2 2.0 $y_vdd
 
