@@ -111,14 +111,12 @@ set y_vss1 20.985
 set y_vref 21.75
 set y_bleed 21.8
 set y_parkb 22.45
-set y_pair 26.6
-set y_vss2 30.075
-set y_vpark 30.7
-set y_out 31.4
-set y_pmos 35.3
-set y_vdd 38.575
-set y_zero 45.5
-set y_cap 40.0
+set y_pair 24.6
+set y_vss2 26.075
+set y_vpark 27.1
+set y_pmos 29.2
+set y_vdd 30.375
+set y_cap 39.0
 set y_top 50.2
 
 # follower heights
@@ -128,34 +126,12 @@ set y_ota [expr {$y_input - 4.32}]
 set rows {47.0 51.2 55.4 59.6}
 
 set pitch_res 0.83
-set pitch_pair 3.8
 
-# a row of six: dummy, A, B, B, A, dummy about cx, each device in its own
-# ring; left of cx the source is the right strip, right of cx the left one
-proc quad {prefix model w l cx y pads names args} {
-    global pitch_pair
-    foreach name $names dx {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
-        mos $prefix$name $model $w $l [expr {$cx + $dx * $pitch_pair}] $y $pads {*}$args
-    }
-}
-
-proc source_side {name cx} { return [expr {[at $name x] < $cx ? "r" : "l"}] }
-proc drain_side {name cx} { return [expr {[at $name x] < $cx ? "l" : "r"}] }
-
-# dummy with every terminal on its ring
-proc dummy {name} {
-    diode $name l bottom
-    tie $name l top
-    tie $name r top
-}
-
-# one loop: sense resistors, 5T OTA, compensation cap and its zero resistor,
-# and in a section the park switch and its inverter, in the replica the
-# preset switch
-proc section {s cx order cap zero} {
+# one loop: sense resistors, 5T OTA and compensation cap, and in a section
+# the park switch and its inverter, in the replica the preset switch
+proc section {s cx order cap} {
     global y_gn y_gp y_res y_vbota y_tail y_vss1 y_vref y_bleed y_parkb \
-        y_pair y_vss2 y_vpark y_out y_pmos y_vdd y_ota y_zero y_cap y_top \
-        pitch_res pitch_pair x_ota
+        y_pair y_vss2 y_vpark y_pmos y_vdd y_ota y_cap y_top pitch_res
     set S [string toupper $s]
 
     # sense resistors, p and n interleaved in common centroid, a dummy at each end
@@ -198,137 +174,96 @@ proc section {s cx order cap zero} {
     via1 $xr [expr {$y_res + 7.18}]
     via2 $xr [expr {$y_res + 7.18}]
 
-    # tail: four copies, gates joined below, drains and sources on two m2 straps
-    set tails {}
-    foreach dx {-5.25 -1.75 1.75 5.25} k {0 1 2 3} {
-        mos XMO${S}T$k nfet_01v8 2 1 [expr {$cx + $dx}] $y_tail both
-        lappend tails XMO${S}T$k
-        via1 [expr {$cx + $dx + 0.5}] $y_vss1
-        via2 [expr {$cx + $dx + 0.5}] $y_vss1
-    }
-    set xe [expr {$cx + 9.0}]
-    mos XMO${S}E nfet_01v8 2 0.15 $xe $y_tail top
-    hwire m1 [at XMO${S}T0 x] [at XMO${S}T3 x] [at XMO${S}T0 gb] 0.23
-    drop $cx [at XMO${S}T0 gb] $y_vbota
-    set y_drain [expr {$y_tail + 0.5}]
-    set y_foot [expr {$y_tail - 0.5}]
-    foreach t $tails {
-        via1 [at $t l] $y_drain
-        via1 [at $t r] $y_foot
-    }
-    hwire m2 [at XMO${S}T0 l] [at XMO${S}T3 l] $y_drain 0.26
-    hwire m2 [at XMO${S}T0 r] [at XMO${S}E l] $y_foot 0.26
-    via1 [at XMO${S}E l] $y_foot
+    # tail and enable
+    mos XMO${S}T nfet_01v8 2 1 $cx $y_tail both
+    mos XMO${S}E nfet_01v8 2 0.15 [expr {$cx + 2.85}] $y_tail top
+    drop $cx [at XMO${S}T gb] $y_vbota
+    hwire m1 [at XMO${S}T r] [at XMO${S}E l] $y_tail 0.23
     tie XMO${S}E r bottom
-    via1 [expr {$xe - 0.6}] $y_vss1
-    via2 [expr {$xe - 0.6}] $y_vss1
-
-    # input pair, common centroid: S R R S between dummies
-    quad XMO${S} nfet_01v8_lvt 6 1.35 $cx $y_pair bottom {PL S0 R0 R1 S1 PR} viagb 0
-    dummy XMO${S}PL
-    dummy XMO${S}PR
-    foreach d {S0 R0 R1 S1} {
-        via1 [at XMO${S}$d [source_side XMO${S}$d $cx]] $y_pair
-    }
-    hwire m2 [at XMO${S}S0 r] [at XMO${S}S1 l] $y_pair 0.26
-    vwire m2 $cx $y_drain $y_pair 0.26
-    foreach d {R0 R1} {
-        drop [at XMO${S}$d x] [at XMO${S}$d gb] $y_vref
-    }
-    foreach d {S0 S1} side {-1 1} {
-        set xg [at XMO${S}$d x]
-        set yg [at XMO${S}$d gb]
-        set xj [expr {$cx + 10.5 * $side}]
-        via1 $xg $yg
-        via2 $xg $yg
-        hwire m3 $xg $xj $yg 0.3
-        via2 $xj $yg
-        vwire m2 $xj $ys $yg 0.26
-    }
-    hwire m2 [expr {$cx - 10.5}] [expr {$cx + 10.5}] $ys 0.26
-    via1_flat $first $ys
-    hwire m1 [at XMO${S}PL x] [at XMO${S}PR x] $y_vss2 0.23
-    foreach dx {-8.0 -4.0 4.0 8.0} {
-        via1 [expr {$cx + $dx}] $y_vss2
-        via2 [expr {$cx + $dx}] $y_vss2
+    foreach x [list [expr {$cx + 0.5}] [expr {$cx + 2.25}]] {
+        via1 $x $y_vss1
+        via2 $x $y_vss1
     }
 
-    # mirror, common centroid: D O O D between dummies
-    quad XMO${S} pfet_01v8 5.6 0.7 $cx $y_pmos bottom {ML D0 O0 O1 D1 MR} viagb 0
-    dummy XMO${S}ML
-    dummy XMO${S}MR
-    foreach d {D0 O0 O1 D1} {
-        tie XMO${S}$d [source_side XMO${S}$d $cx] top
+    # input pair, sources inside
+    mos XMO${S}S nfet_01v8_lvt 2 0.5 [expr {$cx - 1.4}] $y_pair bottom viagb 0
+    mos XMO${S}R nfet_01v8_lvt 2 0.5 [expr {$cx + 1.4}] $y_pair bottom viagb 0
+    hwire m1 [at XMO${S}S r] [at XMO${S}R l] $y_pair 0.23
+    via1 [expr {$cx - 0.3}] $y_pair
+    rect m2 [expr {[at XMO${S}T l] - 0.13}] $y_tail [expr {$cx - 0.3}] [expr {$y_pair + 0.13}]
+    via1 [at XMO${S}T l] $y_tail
+    drop [at XMO${S}R x] [at XMO${S}R gb] $y_vref
+    set xg [at XMO${S}S x]
+    set xv [expr {max(min($xg, $last), $first)}]
+    via1 $xv $ys
+    hwire m2 $xg $xv $ys 0.26
+    vwire m2 $xg $ys [at XMO${S}S gb] 0.26
+    via1 $xg [at XMO${S}S gb]
+    foreach x [list [expr {$cx - 0.8}] [expr {$cx + 0.8}]] {
+        via1 $x $y_vss2
+        via2 $x $y_vss2
     }
-    diode XMO${S}D0 l bottom
-    diode XMO${S}D1 r bottom
-    hwire m1 [at XMO${S}D0 x] [at XMO${S}D1 x] [at XMO${S}D0 gb] 0.23
-    hwire m1 [at XMO${S}ML x] [at XMO${S}MR x] $y_vdd 0.23
-    foreach dx {-7.6 -4.0 4.0 7.6} {
-        via1 [expr {$cx + $dx}] $y_vdd
-        via2 [expr {$cx + $dx}] $y_vdd
-    }
-    rect nwell [expr {[at XMO${S}ML x] - 1.33}] [at XMO${S}ML bot] \
-        [expr {[at XMO${S}MR x] + 1.33}] [at XMO${S}ML top]
 
-    # pair drains up to the mirror drains; the outputs meet on m2 at y_out
-    set y_riser [expr {$y_pair + 2.0}]
-    set y_land [expr {[at XMO${S}D0 gb] + 0.82}]
-    foreach p {S0 R0 R1 S1} m {D0 O0 O1 D1} {
-        set xp [at XMO${S}$p [drain_side XMO${S}$p $cx]]
-        set xm [at XMO${S}$m [drain_side XMO${S}$m $cx]]
-        via1 $xp $y_riser
-        via1 $xm $y_land
-        if {[string index $p 0] eq "S"} {
-            hwire m2 $xp $xm $y_riser 0.32
-            vwire m2 $xm $y_riser $y_land 0.26
-        } else {
-            vwire m2 $xp $y_riser $y_out 0.26
-            vwire m2 $xm $y_out $y_land 0.26
-        }
+    # mirror load
+    mos XMO${S}D pfet_01v8 1.4 0.35 [expr {$cx - 1.4}] $y_pmos bottom viagb 0
+    mos XMO${S}O pfet_01v8 1.4 0.35 [expr {$cx + 1.4}] $y_pmos bottom viagb 0
+    tie XMO${S}D r top
+    tie XMO${S}O l top
+    diode XMO${S}D l bottom
+    hwire m1 [at XMO${S}D x] [at XMO${S}O x] [at XMO${S}D gb] 0.23
+    set y1 [expr {$y_pair + 0.85}]
+    set y2 [expr {[at XMO${S}D gb] + 0.17}]
+    via1 [at XMO${S}S l] $y1
+    via1 [at XMO${S}D l] $y2
+    vwire m2 [at XMO${S}S l] $y1 [expr {$y2 + 0.13}] 0.26
+    foreach x [list [expr {$cx - 1.85}] [expr {$cx + 1.85}]] {
+        via1 $x $y_vdd
+        via2 $x $y_vdd
     }
-    hwire m2 [at XMO${S}R0 l] [at XMO${S}R1 r] $y_out 0.26
-    via2 $cx $y_out
+    rect nwell [expr {[at XMO${S}D x] - 1.155}] [at XMO${S}D bot] \
+        [expr {[at XMO${S}O x] + 1.155}] [at XMO${S}D top]
 
-    # mirror bleed, upright left of the pair row.  Turned 90, the cell has
-    # its gate strip and ring metal on the right, the drain at the top.  The
-    # source drops to vss1 on its own because ring metal on a second,
+    # mirror bleed, upright in the gap left of the pair.  Turned 90, the cell
+    # has its gate strip and ring metal on the right, the drain at the top.
+    # The source drops to vss1 on its own because ring metal on a second,
     # adjoining side leaves a corner that fails mcon spacing.
-    set xk [expr {$cx - 12.9}]
+    set xk [expr {$cx - 3.8}]
     set xd [expr {$xk - 0.155}]
     set cell [makecell nfet_01v8 w 0.42 l 8 nf 1 guard 1 topc 1 botc 0 \
         viagt 100 viagb 0]
     place XMO${S}K $cell $xk $y_bleed 90
     via1 $xd [expr {$y_bleed + 4.145}]
-    via1 [at XMO${S}S0 l] [expr {$y_bleed + 4.145}]
-    hwire m2 $xd [at XMO${S}S0 l] [expr {$y_bleed + 4.145}] 0.26
+    hwire m2 $xd [at XMO${S}S l] [expr {$y_bleed + 4.145}] 0.26
     drop [expr {$xk + 0.33}] [expr {$y_bleed - 3.6}] $y_vbota
     drop $xd [expr {$y_bleed - 4.145}] $y_vss1
     via1 [expr {$xk + 0.84}] $y_vss1
     via2 [expr {$xk + 0.84}] $y_vss1
 
-    # output column: the injector gate and the park switch, or vpark_ota and
-    # the preset switch
-    set xw [expr {$cx + 12.6}]
+    # output: a section's injector gate, or vpark_ota in the replica loop
+    set xo [expr {$cx + 2.4}]
+    set yo [expr {$y_pmos + 0.4}]
+    hwire m1 [at XMO${S}O r] $xo $yo 0.23
+    via1 $xo $yo
     if {$s eq "r"} {
-        mos XMRH nfet_01v8 2 0.15 $xw $y_pair top
-        set xo [at XMRH l]
-        set x_ota $xo
-        via1 $xo [expr {$y_pair + 0.6}]
-        vwire m2 $xo [expr {$y_pair + 0.6}] $y_ota 0.26
-        via2 $xo $y_out
+        via1 [at XMO${S}R r] $y_pair
+        via1_flat [at XMO${S}O r] $y_pmos
+        vwire m2 [at XMO${S}R r] $y_pair $y_pmos 0.26
+        vwire m2 $xo $yo [expr {$y_cap - 1.6}] 0.26
         via2 $xo $y_ota
 
-        # pins end just over the replica cap
+        # pins end just over the replica cap, which reaches above y_top
         set yp [expr {$y_cap + $cap + 1.0}]
 
-        # preset switch
-        set xs [expr {$cx + 13.9}]
-        set xk [expr {$cx + 16.6}]
-        drop [expr {$cx + 13.1}] [at XMRH rb] $y_vss1
-        via1 [at XMRH r] [expr {$y_pair - 0.6}]
-        hwire m2 [at XMRH r] $xs [expr {$y_pair - 0.6}] 0.26
-        vwire m2 $xs [expr {$y_pair - 0.6}] $yp 0.26
+        # preset switch, in the park switch spot
+        set xw [expr {$cx + 4.3}]
+        set xs [expr {$cx + 5.6}]
+        set xk [expr {$cx + 8.3}]
+        mos XMRH nfet_01v8 2 0.15 $xw $y_pair top
+        hwire m1 [at XMO${S}R r] [at XMRH l] $y_pair 0.23
+        drop [expr {$cx + 4.8}] [at XMRH rb] $y_vss1
+        via1 [at XMRH r] $y_pair
+        hwire m2 [at XMRH r] $xs $y_pair 0.26
+        vwire m2 $xs $y_pair $yp 0.26
         pin vpre m2 $xs [expr {$yp - 0.15}]
         hwire m1 [at XMRH x] $xk [at XMRH gt] 0.23
         via1 $xk [at XMRH gt]
@@ -336,39 +271,39 @@ proc section {s cx order cap zero} {
         pin rdyb m2 $xk [expr {$yp - 0.15}]
 
         # enable on rdy
-        via1_flat $xe [at XMO${S}E gt]
+        set xe [expr {$cx + 3.4}]
+        via1_flat [at XMO${S}E x] [at XMO${S}E gt]
+        hwire m2 [at XMO${S}E x] $xe [at XMO${S}E gt] 0.26
         vwire m2 $xe [at XMO${S}E gt] $yp 0.26
         pin rdy m2 $xe [expr {$yp - 0.15}]
     } else {
-        # park switch
-        mos XMP${S}N nfet_01v8 4 0.15 $xw $y_pair top
-        mos XMP${S}P pfet_01v8 8 0.15 $xw [expr {$y_pair + 8.6}] top
-        set xo [at XMP${S}N l]
-        set yo [expr {[at XMP${S}P y] - 3.0}]
-        via1 $xo $y_pair
-        via1 $xo $yo
-        vwire m2 $xo $y_pair $y_top 0.26
-        via2 $xo $y_out
+        vwire m2 $xo $yo $y_top 0.26
         pin ig_$s m2 $xo [expr {$y_top - 0.15}]
-        set xb [expr {$cx + 13.9}]
-        set y_n [expr {$y_pair - 1.6}]
-        set y_p [expr {[at XMP${S}P y] + 0.8}]
-        foreach {d y} [list XMP${S}N $y_n XMP${S}P $y_p] {
+
+        # park switch
+        set xw [expr {$cx + 4.3}]
+        mos XMP${S}N nfet_01v8 4 0.15 $xw $y_pair top
+        mos XMP${S}P pfet_01v8 8 0.15 $xw 33.2 top
+        hwire m1 [at XMO${S}R r] [at XMP${S}N l] $y_pair 0.23
+        hwire m1 [at XMO${S}O r] [at XMP${S}P l] $yo 0.23
+        via1 [at XMP${S}N l] $y_pair
+        via1 [at XMP${S}P l] $yo
+        vwire m2 [at XMP${S}N l] $y_pair $yo 0.26
+        set xb [expr {$cx + 5.6}]
+        foreach {d y} [list XMP${S}N 23.0 XMP${S}P 34.0] {
             via1 [at $d r] $y
             hwire m2 [at $d r] $xb $y 0.26
         }
-        vwire m2 $xb $y_n $y_p 0.26
+        vwire m2 $xb 23.0 34.0 0.26
         via2 $xb $y_vpark
-        drop [expr {$cx + 13.1}] [at XMP${S}N rb] $y_vss1
-        via1 [expr {$cx + 13.0}] [at XMP${S}P rt]
-        vwire m2 [expr {$cx + 13.0}] $y_vdd [at XMP${S}P rt] 0.26
-        via2 [expr {$cx + 13.0}] $y_vdd
+        drop [expr {$cx + 4.8}] [at XMP${S}N rb] $y_vss1
+        drop [expr {$cx + 4.7}] [at XMP${S}P rb] $y_vdd
 
         # park inverter, gates facing each other
-        set xi [expr {$cx + 15.7}]
-        set xk [expr {$cx + 16.6}]
+        set xi [expr {$cx + 7.4}]
+        set xk [expr {$cx + 8.3}]
         mos XMNINV${S} nfet_01v8 0.42 0.15 $xi $y_pair top viagt 0
-        mos XMPINV${S} pfet_01v8 0.84 0.15 $xi [expr {$y_pair + 3.215}] bottom viagb 0
+        mos XMPINV${S} pfet_01v8 0.84 0.15 $xi 27.815 bottom viagb 0
         tie XMNINV${S} r bottom
         tie XMPINV${S} r top
         vwire m1 $xi [at XMNINV${S} gt] [at XMPINV${S} gb] 0.23
@@ -376,64 +311,44 @@ proc section {s cx order cap zero} {
         via1 $xk [at XMP${S}N gt]
         vwire m2 $xk [at XMP${S}N gt] $y_top 0.26
         pin park_$s m2 $xk [expr {$y_top - 0.15}]
-        drop [expr {$cx + 16.1}] [at XMNINV${S} rb] $y_vss1
-        via1 [expr {$cx + 16.05}] [at XMPINV${S} rt]
-        vwire m2 [expr {$cx + 16.05}] [at XMPINV${S} rt] $y_vdd 0.26
-        via2 [expr {$cx + 16.05}] $y_vdd
+        drop [expr {$cx + 7.8}] [at XMNINV${S} rb] $y_vss1
+        drop [expr {$cx + 7.75}] [at XMPINV${S} rt] $y_vdd
 
         # parkb to the enable and the p switch, across on m3
         set xd [at XMNINV${S} l]
+        set xe [at XMO${S}E x]
         via1 $xd $y_pair
         via1 $xd [at XMPINV${S} y]
         vwire m2 $xd $y_parkb [at XMP${S}P gt] 0.26
         via2 $xd $y_parkb
-        hwire m1 [at XMP${S}P x] $xd [at XMP${S}P gt] 0.23
-        via1 $xd [at XMP${S}P gt]
+        via1 [at XMP${S}P x] [at XMP${S}P gt]
+        hwire m2 [at XMP${S}P x] $xd [at XMP${S}P gt] 0.26
         via1_flat $xe [at XMO${S}E gt]
         vwire m2 $xe [at XMO${S}E gt] $y_parkb 0.26
         via2 $xe $y_parkb
         hwire m3 $xe $xd $y_parkb 0.3
-        rect nwell [expr {[at XMO${S}MR x] - 1.33}] [expr {$y_vss2 + 0.6}] \
-            [expr {$xi + 1.055}] [at XMO${S}MR top]
-        rect nwell [expr {$cx + 13.4}] [expr {$y_vss2 - 0.41}] [expr {$cx + 14.9}] [expr {$y_vss2 + 0.8}]
+        rect nwell [at XMO${S}O x] 28.0 [expr {$xi + 1.055}] [at XMO${S}D top]
     }
-    hwire m3 $cx $xo $y_out 0.3
 
-    # compensation cap on the output, its bottom plate to vdd through the
-    # zero resistor
+    # compensation cap, bottom plate on vdd
     set cell [makecell cap_mim_m3_1 w $cap l $cap]
-    set xc [expr {$cx + ($s eq "r" ? 6.0 : 0.0)}]
+    set xc [expr {$cx + 2.9}]
     set yc [expr {$y_cap + $cap / 2 + 0.2}]
     place XCC${S} $cell $xc $yc
-    set xt [expr {$cx + 3.0}]
-    via3 $xt $y_out
-    vwire m4 $xt $y_out [expr {$yc - $cap / 2 + 0.6}] 0.42
-    set xz [expr {$cx - 12.9}]
-    set cell [makecell res_high_po_1p41 w 1.41 l $zero nx 1 guard 1 \
-        viagb 100 viagt 100]
-    place XRZ${S} $cell $xz $y_zero
-    set y_end [expr {$zero / 2.0 + 1.0}]
-    set y_ring [expr {$zero / 2.0 + 2.645}]
-    via1 $xz [expr {$y_zero - $y_end}]
-    vwire m2 $xz $y_vdd [expr {$y_zero - $y_end}] 0.26
-    via2 $xz $y_vdd
-    via1 $xz [expr {$y_zero + $y_end}]
-    via2 $xz [expr {$y_zero + $y_end}]
-    hwire m3 $xz [expr {$xc - $cap / 2 + 0.5}] [expr {$y_zero + $y_end}] 0.3
-    via1 [expr {$xz + 0.9}] [expr {$y_zero - $y_ring}]
-    vwire m2 [expr {$xz + 0.9}] $y_vss2 [expr {$y_zero - $y_ring}] 0.26
-    via2 [expr {$xz + 0.9}] $y_vss2
+    via2 $xo [expr {$y_cap - 1.6}]
+    via3 $xo [expr {$y_cap - 1.6}]
+    vwire m4 $xo [expr {$y_cap - 1.6}] [expr {$yc - $cap / 2 + 0.6}] 0.42
+    set xv [expr {$xc - $cap / 2 + 0.2}]
+    rect m3 [expr {$xv - 0.3}] $y_vdd [expr {$xv + 0.3}] [expr {$y_cap + 0.5}]
 }
 
-set cx 17.0
-set pitch_section 33.0
-foreach {s order cap} {a pn 20.61 b pn 20.61 c pnnp 19.5 d pnnppnnp 19.0 r pn 30.0} {
+set cx 6.7
+foreach {s order cap} {a pn 9.3 b pn 9.3 c pnnp 8 d pnnppnnp 4.2 r pn 16} {
     set centre($s) $cx
-    set length [dict get {a 4 b 4 c 4 d 6 r 3} $s]
-    section $s $cx $order $cap $length
-    set cx [expr {$cx + $pitch_section}]
+    section $s $cx $order $cap
+    set cx [expr {$cx + 13.8}]
 }
-set x_end [expr {$centre(r) + 23.0}]
+set x_end [expr {$centre(r) + 9.0}]
 
 # vpark followers, mirrored about x_mid, tail copies above each.  The
 # parked-gate follower is four copies of the replica's, side by side, so that
@@ -546,11 +461,10 @@ diode XMBD l bottom
 via1 [at XMBB l] 19.51
 via1 [at XMBD l] 28.9
 vwire m2 $x_bias 19.51 [expr {[lindex $rows end] - 1.32}] 0.26
-via1 [at XMBB r] [at XMBB rt]
-via2 [at XMBB r] [at XMBB rt]
-via1 [at XMBD r] [at XMBD rt]
-vwire m2 [at XMBD r] [at XMBD rt] $y_vdd 0.26
-via2 [at XMBD r] $y_vdd
+foreach d {XMBB XMBD} {
+    via1 [at $d r] [at $d rt]
+    via2 [at $d r] [at $d rt]
+}
 
 # vpark_buf reservoir: the generator stops at 30 um, so 72 x 72 is nine
 # 24 um units.  Bottom plates are merged on m3; top plates drop to m4 bars
@@ -592,7 +506,7 @@ hwire m3 2.6 $x_end $y_vref 0.3
 pin vbota m3 2.75 $y_vbota
 pin vref m3 2.75 $y_vref
 hwire m3 $centre(a) [expr {$x_a - 1.5}] $y_vpark 0.3
-hwire m3 $x_ota [at XMFB${b_last}I x] $y_ota 0.3
+hwire m3 [expr {$centre(r) + 2.4}] [at XMFB${b_last}I x] $y_ota 0.3
 
 select top cell
 file mkdir build/layout

@@ -34,7 +34,7 @@ T {section c} 3160 -80 0 0 0.5 0.5 {}
 T {section d} 4760 -80 0 0 0.5 0.5 {}
 T {replica loop} -40 720 0 0 0.5 0.5 {}
 T {loop closes through the replica driver} 700 1410 0 0 0.25 0.25 {}
-T {1.8 pF, the quarter-scale replica nodes are slow} 700 1440 0 0 0.25 0.25 {}
+T {2.2 pF, the quarter-scale replica nodes are slow} 700 1440 0 0 0.25 0.25 {}
 T {sense as for one unit} 190 1050 0 0 0.25 0.25 {}
 T {off until ready, so the loop cannot wind up} 670 1365 0 0 0.25 0.25 {}
 T {holds the replica integrator at the replica-diode preset until ready} 1140 1180 0 0 0.25 0.25 {}
@@ -587,7 +587,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 1310 0 0 {name=l70 lab=rdy}
 C {lab_pin.sym} 640 1360 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 2 1 {name=CCR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 2 1 {name=CCR[1:0] model=cap_mim_m3_1 W=23.28 L=23.28 MF=1 spiceprefix=X}
 C {lab_wire.sym} 1240 1030 0 0 {name=l72 lab=vpark_ota}
 C {lab_wire.sym} 1900 840 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet3_01v8.sym} 1240 900 0 1 {name=MBD body=vdd W=2 L=0.5 nf=1 mult=1

@@ -24,8 +24,7 @@ chosen so that the tail node stays near its former level.
 
 The larger pair loads the sense node, which sits behind about 5 kohm in
 sections A and B and in the replica loop. With the compensation capacitors
-alone retuned, trial pairs of 8 to 16 um2 gave 55 to 62 degrees in the own
-testbench at 108 to 120 MHz, against 72 degrees before.
+alone retuned, the own testbench gave 59 degrees at 120 MHz against 72 before.
 A res_high_po resistor in series with each compensation capacitor adds a zero
 that offsets that pole. It is 1.41/4 (about 1.2 kohm) in A, B and C, 1.41/6 in
 D, whose injector gates leave the zero less lead, and 1.41/3 in the replica
@@ -60,6 +59,3 @@ The systematic error of the loops at ss_cold in the own testbench grew from
 -20 to -30 mV, because the OTA output sits about 0.06 V above the tail node
 there and the higher tail current leaves the output device further into
 triode. It is the same in every section, so the steps don't see it.
-
-The layout of ebeseg_cmfb still holds the former sizes, so its LVS fails and
-no extracted figure for these sizes exists yet.
