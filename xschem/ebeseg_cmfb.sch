@@ -22,11 +22,11 @@ L 4 -120 1400 -120 880 {dash=6}
 T {section a} -40 -80 0 0 0.5 0.5 {}
 T {loop closes through the driver} 480 -20 0 0 0.25 0.25 {}
 T {10k sense per unit} 190 250 0 0 0.25 0.25 {}
-T {7.8 um2: offset share under 2 mV, pole near 300 MHz} 560 40 0 0 0.25 0.25 {}
-T {16 um2 lvt pair, tail near 0.27 V} 300 390 0 0 0.25 0.25 {}
-T {40 uA tail} 780 410 0 0 0.25 0.25 {}
+T {mirror pole near 300 MHz} 560 40 0 0 0.25 0.25 {}
+T {lvt pair, tail near 0.24 V} 300 390 0 0 0.25 0.25 {}
+T {10 uA tail} 780 410 0 0 0.25 0.25 {}
 T {tail switch} 670 565 0 0 0.25 0.25 {}
-T {sets loop bandwidth, zero near 300 MHz against the pair load on the sense node} 900 40 0 0 0.25 0.25 {}
+T {sets loop bandwidth} 900 60 0 0 0.25 0.25 {}
 T {park gate} 1060 410 0 0 0.25 0.25 {}
 T {park complement} 1060 620 0 0 0.25 0.25 {}
 T {section b} 1560 -80 0 0 0.5 0.5 {}
@@ -34,7 +34,7 @@ T {section c} 3160 -80 0 0 0.5 0.5 {}
 T {section d} 4760 -80 0 0 0.5 0.5 {}
 T {replica loop} -40 720 0 0 0.5 0.5 {}
 T {loop closes through the replica driver} 700 1410 0 0 0.25 0.25 {}
-T {2.2 pF, the quarter-scale replica nodes are slow} 700 1440 0 0 0.25 0.25 {}
+T {0.5 pF, the quarter-scale replica nodes are slow} 700 1440 0 0 0.25 0.25 {}
 T {sense as for one unit} 190 1050 0 0 0.25 0.25 {}
 T {off until ready, so the loop cannot wind up} 670 1365 0 0 0.25 0.25 {}
 T {holds the replica integrator at the replica-diode preset until ready} 1140 1180 0 0 0.25 0.25 {}
@@ -56,6 +56,7 @@ N 170 300 440 300 {lab=sense_a}
 N 480 100 1020 100 {lab=vdd}
 N 480 100 480 130 {lab=vdd}
 N 800 100 800 130 {lab=vdd}
+N 1020 100 1020 130 {lab=vdd}
 N 520 160 760 160 {lab=ota_mirror_a}
 N 640 160 640 230 {lab=ota_mirror_a}
 N 480 230 640 230 {lab=ota_mirror_a}
@@ -66,7 +67,7 @@ N 800 330 800 360 {lab=ota_tail_a}
 N 480 360 800 360 {lab=ota_tail_a}
 N 640 360 640 390 {lab=ota_tail_a}
 N 640 450 640 480 {lab=ota_foot_a}
-N 1020 220 1020 230 {lab=ig_a}
+N 1020 190 1020 230 {lab=ig_a}
 N 800 230 1320 230 {lab=ig_a}
 N 1020 230 1020 300 {lab=ig_a}
 N 1240 230 1240 300 {lab=ig_a}
@@ -94,6 +95,7 @@ N 1770 300 2040 300 {lab=sense_b}
 N 2080 100 2620 100 {lab=vdd}
 N 2080 100 2080 130 {lab=vdd}
 N 2400 100 2400 130 {lab=vdd}
+N 2620 100 2620 130 {lab=vdd}
 N 2120 160 2360 160 {lab=ota_mirror_b}
 N 2240 160 2240 230 {lab=ota_mirror_b}
 N 2080 230 2240 230 {lab=ota_mirror_b}
@@ -104,7 +106,7 @@ N 2400 330 2400 360 {lab=ota_tail_b}
 N 2080 360 2400 360 {lab=ota_tail_b}
 N 2240 360 2240 390 {lab=ota_tail_b}
 N 2240 450 2240 480 {lab=ota_foot_b}
-N 2620 220 2620 230 {lab=ig_b}
+N 2620 190 2620 230 {lab=ig_b}
 N 2400 230 2920 230 {lab=ig_b}
 N 2620 230 2620 300 {lab=ig_b}
 N 2840 230 2840 300 {lab=ig_b}
@@ -132,6 +134,7 @@ N 3370 300 3640 300 {lab=sense_c}
 N 3680 100 4220 100 {lab=vdd}
 N 3680 100 3680 130 {lab=vdd}
 N 4000 100 4000 130 {lab=vdd}
+N 4220 100 4220 130 {lab=vdd}
 N 3720 160 3960 160 {lab=ota_mirror_c}
 N 3840 160 3840 230 {lab=ota_mirror_c}
 N 3680 230 3840 230 {lab=ota_mirror_c}
@@ -142,7 +145,7 @@ N 4000 330 4000 360 {lab=ota_tail_c}
 N 3680 360 4000 360 {lab=ota_tail_c}
 N 3840 360 3840 390 {lab=ota_tail_c}
 N 3840 450 3840 480 {lab=ota_foot_c}
-N 4220 220 4220 230 {lab=ig_c}
+N 4220 190 4220 230 {lab=ig_c}
 N 4000 230 4520 230 {lab=ig_c}
 N 4220 230 4220 300 {lab=ig_c}
 N 4440 230 4440 300 {lab=ig_c}
@@ -170,6 +173,7 @@ N 4970 300 5240 300 {lab=sense_d}
 N 5280 100 5820 100 {lab=vdd}
 N 5280 100 5280 130 {lab=vdd}
 N 5600 100 5600 130 {lab=vdd}
+N 5820 100 5820 130 {lab=vdd}
 N 5320 160 5560 160 {lab=ota_mirror_d}
 N 5440 160 5440 230 {lab=ota_mirror_d}
 N 5280 230 5440 230 {lab=ota_mirror_d}
@@ -180,7 +184,7 @@ N 5600 330 5600 360 {lab=ota_tail_d}
 N 5280 360 5600 360 {lab=ota_tail_d}
 N 5440 360 5440 390 {lab=ota_tail_d}
 N 5440 450 5440 480 {lab=ota_foot_d}
-N 5820 220 5820 230 {lab=ig_d}
+N 5820 190 5820 230 {lab=ig_d}
 N 5600 230 6120 230 {lab=ig_d}
 N 5820 230 5820 300 {lab=ig_d}
 N 6040 230 6040 300 {lab=ig_d}
@@ -208,6 +212,7 @@ N 170 1100 440 1100 {lab=sense_r}
 N 480 900 1000 900 {lab=vdd}
 N 480 900 480 930 {lab=vdd}
 N 800 900 800 930 {lab=vdd}
+N 1000 900 1000 930 {lab=vdd}
 N 520 960 760 960 {lab=ota_mirror_r}
 N 640 960 640 1030 {lab=ota_mirror_r}
 N 480 1030 640 1030 {lab=ota_mirror_r}
@@ -218,7 +223,7 @@ N 800 1130 800 1160 {lab=ota_tail_r}
 N 480 1160 800 1160 {lab=ota_tail_r}
 N 640 1160 640 1190 {lab=ota_tail_r}
 N 640 1250 640 1280 {lab=ota_foot_r}
-N 1000 1020 1000 1030 {lab=vpark_ota}
+N 1000 990 1000 1030 {lab=vpark_ota}
 N 1100 1030 1100 1070 {lab=vpark_ota}
 N 1100 1130 1100 1160 {lab=vpre}
 N 800 1030 1480 1030 {lab=vpark_ota}
@@ -300,27 +305,27 @@ model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 160 0 0 {name=l2 lab=vss}
 C {lab_wire.sym} 420 300 0 0 {name=l3 lab=sense_a}
 C {lab_wire.sym} 640 100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 500 160 0 1 {name=MOAD body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 500 160 0 1 {name=MOAD body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 780 160 0 0 {name=MOAO body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 780 160 0 0 {name=MOAO body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 600 230 0 0 {name=l5 lab=ota_mirror_a}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 300 0 0 {name=MOAS body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 300 0 0 {name=MOAS body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 820 300 0 1 {name=MOAR body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 820 300 0 1 {name=MOAR body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 300 0 1 {name=l6 lab=vref}
 C {lab_wire.sym} 560 360 0 0 {name=l7 lab=ota_tail_a}
-C {sky130_fd_pr/nfet3_01v8.sym} 620 420 0 0 {name=MOAT body=vss W=8 L=1 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58
+C {sky130_fd_pr/nfet3_01v8.sym} 620 420 0 0 {name=MOAT body=vss W=2 L=1 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 420 0 0 {name=l8 lab=vbota}
@@ -331,7 +336,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 510 0 0 {name=l10 lab=parkb_a}
 C {lab_pin.sym} 640 560 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 190 2 1 {name=CCA model=cap_mim_m3_1 W=20.61 L=20.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 160 2 1 {name=CCA model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
 C {opin.sym} 1320 230 0 0 {name=p7 lab=ig_a}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 330 0 0 {name=MPAN body=vss W=4 L=0.15 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58
@@ -364,27 +369,27 @@ model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1860 160 0 0 {name=l17 lab=vss}
 C {lab_wire.sym} 2020 300 0 0 {name=l18 lab=sense_b}
 C {lab_wire.sym} 2240 100 0 0 {name=l19 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 2100 160 0 1 {name=MOBD body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 2100 160 0 1 {name=MOBD body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 2380 160 0 0 {name=MOBO body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 2380 160 0 0 {name=MOBO body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 2200 230 0 0 {name=l20 lab=ota_mirror_b}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2060 300 0 0 {name=MOBS body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2060 300 0 0 {name=MOBS body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2420 300 0 1 {name=MOBR body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2420 300 0 1 {name=MOBR body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2440 300 0 1 {name=l21 lab=vref}
 C {lab_wire.sym} 2160 360 0 0 {name=l22 lab=ota_tail_b}
-C {sky130_fd_pr/nfet3_01v8.sym} 2220 420 0 0 {name=MOBT body=vss W=8 L=1 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58
+C {sky130_fd_pr/nfet3_01v8.sym} 2220 420 0 0 {name=MOBT body=vss W=2 L=1 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 420 0 0 {name=l23 lab=vbota}
@@ -395,7 +400,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 510 0 0 {name=l25 lab=parkb_b}
 C {lab_pin.sym} 2240 560 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 190 2 1 {name=CCB model=cap_mim_m3_1 W=20.61 L=20.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 160 2 1 {name=CCB model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
 C {opin.sym} 2920 230 0 0 {name=p11 lab=ig_b}
 C {sky130_fd_pr/nfet3_01v8.sym} 2600 330 0 0 {name=MPBN body=vss W=4 L=0.15 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58
@@ -428,27 +433,27 @@ model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3460 160 0 0 {name=l32 lab=vss}
 C {lab_wire.sym} 3620 300 0 0 {name=l33 lab=sense_c}
 C {lab_wire.sym} 3840 100 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 3700 160 0 1 {name=MOCD body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 3700 160 0 1 {name=MOCD body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 3980 160 0 0 {name=MOCO body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 3980 160 0 0 {name=MOCO body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 3800 230 0 0 {name=l35 lab=ota_mirror_c}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3660 300 0 0 {name=MOCS body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3660 300 0 0 {name=MOCS body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4020 300 0 1 {name=MOCR body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4020 300 0 1 {name=MOCR body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4040 300 0 1 {name=l36 lab=vref}
 C {lab_wire.sym} 3760 360 0 0 {name=l37 lab=ota_tail_c}
-C {sky130_fd_pr/nfet3_01v8.sym} 3820 420 0 0 {name=MOCT body=vss W=8 L=1 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58
+C {sky130_fd_pr/nfet3_01v8.sym} 3820 420 0 0 {name=MOCT body=vss W=2 L=1 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3800 420 0 0 {name=l38 lab=vbota}
@@ -459,7 +464,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3800 510 0 0 {name=l40 lab=parkb_c}
 C {lab_pin.sym} 3840 560 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 190 2 1 {name=CCC model=cap_mim_m3_1 W=19.5 L=19.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4220 160 2 1 {name=CCC model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {opin.sym} 4520 230 0 0 {name=p15 lab=ig_c}
 C {sky130_fd_pr/nfet3_01v8.sym} 4200 330 0 0 {name=MPCN body=vss W=4 L=0.15 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58
@@ -492,27 +497,27 @@ model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5060 160 0 0 {name=l47 lab=vss}
 C {lab_wire.sym} 5220 300 0 0 {name=l48 lab=sense_d}
 C {lab_wire.sym} 5440 100 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 5300 160 0 1 {name=MODD body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 5300 160 0 1 {name=MODD body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 5580 160 0 0 {name=MODO body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 5580 160 0 0 {name=MODO body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 5400 230 0 0 {name=l50 lab=ota_mirror_d}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5260 300 0 0 {name=MODS body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5260 300 0 0 {name=MODS body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5620 300 0 1 {name=MODR body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5620 300 0 1 {name=MODR body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5640 300 0 1 {name=l51 lab=vref}
 C {lab_wire.sym} 5360 360 0 0 {name=l52 lab=ota_tail_d}
-C {sky130_fd_pr/nfet3_01v8.sym} 5420 420 0 0 {name=MODT body=vss W=8 L=1 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58
+C {sky130_fd_pr/nfet3_01v8.sym} 5420 420 0 0 {name=MODT body=vss W=2 L=1 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5400 420 0 0 {name=l53 lab=vbota}
@@ -523,7 +528,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5400 510 0 0 {name=l55 lab=parkb_d}
 C {lab_pin.sym} 5440 560 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 190 2 1 {name=CCD model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 160 2 1 {name=CCD model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {opin.sym} 6120 230 0 0 {name=p19 lab=ig_d}
 C {sky130_fd_pr/nfet3_01v8.sym} 5800 330 0 0 {name=MPDN body=vss W=4 L=0.15 nf=1 mult=1
 ad=1.16 pd=8.58 as=1.16 ps=8.58
@@ -556,27 +561,27 @@ model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 960 0 0 {name=l62 lab=vss}
 C {lab_wire.sym} 420 1100 0 0 {name=l63 lab=sense_r}
 C {lab_wire.sym} 640 900 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 500 960 0 1 {name=MORD body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 500 960 0 1 {name=MORD body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 780 960 0 0 {name=MORO body=vdd W=11.2 L=0.7 nf=1 mult=1
-ad=3.248 pd=22.98 as=3.248 ps=22.98
+C {sky130_fd_pr/pfet3_01v8.sym} 780 960 0 0 {name=MORO body=vdd W=1.4 L=0.35 nf=1 mult=1
+ad=0.406 pd=3.38 as=0.406 ps=3.38
 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 600 1030 0 0 {name=l65 lab=ota_mirror_r}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 1100 0 0 {name=MORS body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 460 1100 0 0 {name=MORS body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 820 1100 0 1 {name=MORR body=vss W=12 L=1.35 nf=1 mult=1
-ad=3.48 pd=24.58 as=3.48 ps=24.58
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 820 1100 0 1 {name=MORR body=vss W=2 L=0.5 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 1100 0 1 {name=l66 lab=vref}
 C {lab_wire.sym} 560 1160 0 0 {name=l67 lab=ota_tail_r}
-C {sky130_fd_pr/nfet3_01v8.sym} 620 1220 0 0 {name=MORT body=vss W=8 L=1 nf=1 mult=1
-ad=2.32 pd=16.58 as=2.32 ps=16.58
+C {sky130_fd_pr/nfet3_01v8.sym} 620 1220 0 0 {name=MORT body=vss W=2 L=1 nf=1 mult=1
+ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 1220 0 0 {name=l68 lab=vbota}
@@ -587,7 +592,7 @@ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 1310 0 0 {name=l70 lab=rdy}
 C {lab_pin.sym} 640 1360 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 990 2 1 {name=CCR[1:0] model=cap_mim_m3_1 W=23.28 L=23.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 960 2 1 {name=CCR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_wire.sym} 1240 1030 0 0 {name=l72 lab=vpark_ota}
 C {lab_wire.sym} 1900 840 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet3_01v8.sym} 1240 900 0 1 {name=MBD body=vdd W=2 L=0.5 nf=1 mult=1
@@ -696,98 +701,3 @@ model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 1220 0 0 {name=l100 lab=ota_mirror_r}
 C {lab_pin.sym} 320 1270 0 0 {name=l101 lab=vbota}
 C {lab_pin.sym} 360 1320 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1020 130 0 0 {name=RZA W=1.41 L=4
-model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 130 0 0 {name=lzA lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2620 130 0 0 {name=RZB W=1.41 L=4
-model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 130 0 0 {name=lzB lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4220 130 0 0 {name=RZC W=1.41 L=4
-model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4200 130 0 0 {name=lzC lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5820 130 0 0 {name=RZD W=1.41 L=6
-model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 5800 130 0 0 {name=lzD lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 930 0 0 {name=RZR W=1.41 L=3
-model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 980 930 0 0 {name=lzR lab=vss}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 640 0 0 {name=DUMAS[1:0] body=vss W=6 L=1.35 nf=1 mult=1
-ad=1.74 pd=12.58 as=1.74 ps=12.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 640 0 0 {name=ldASg lab=vss}
-C {lab_pin.sym} 220 610 0 1 {name=ldASd lab=vss}
-C {lab_pin.sym} 220 670 0 1 {name=ldASs lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 480 640 0 0 {name=DUMAD[1:0] body=vdd W=5.6 L=0.7 nf=1 mult=1
-ad=1.624 pd=11.78 as=1.624 ps=11.78
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 640 0 0 {name=ldADg lab=vdd}
-C {lab_pin.sym} 500 610 0 1 {name=ldADd lab=vdd}
-C {lab_pin.sym} 500 670 0 1 {name=ldADs lab=vdd}
-T {row-end dummies} 200 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1800 640 0 0 {name=DUMBS[1:0] body=vss W=6 L=1.35 nf=1 mult=1
-ad=1.74 pd=12.58 as=1.74 ps=12.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1780 640 0 0 {name=ldBSg lab=vss}
-C {lab_pin.sym} 1820 610 0 1 {name=ldBSd lab=vss}
-C {lab_pin.sym} 1820 670 0 1 {name=ldBSs lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 2080 640 0 0 {name=DUMBD[1:0] body=vdd W=5.6 L=0.7 nf=1 mult=1
-ad=1.624 pd=11.78 as=1.624 ps=11.78
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 640 0 0 {name=ldBDg lab=vdd}
-C {lab_pin.sym} 2100 610 0 1 {name=ldBDd lab=vdd}
-C {lab_pin.sym} 2100 670 0 1 {name=ldBDs lab=vdd}
-T {row-end dummies} 1800 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3400 640 0 0 {name=DUMCS[1:0] body=vss W=6 L=1.35 nf=1 mult=1
-ad=1.74 pd=12.58 as=1.74 ps=12.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3380 640 0 0 {name=ldCSg lab=vss}
-C {lab_pin.sym} 3420 610 0 1 {name=ldCSd lab=vss}
-C {lab_pin.sym} 3420 670 0 1 {name=ldCSs lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 640 0 0 {name=DUMCD[1:0] body=vdd W=5.6 L=0.7 nf=1 mult=1
-ad=1.624 pd=11.78 as=1.624 ps=11.78
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3660 640 0 0 {name=ldCDg lab=vdd}
-C {lab_pin.sym} 3700 610 0 1 {name=ldCDd lab=vdd}
-C {lab_pin.sym} 3700 670 0 1 {name=ldCDs lab=vdd}
-T {row-end dummies} 3400 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 5000 640 0 0 {name=DUMDS[1:0] body=vss W=6 L=1.35 nf=1 mult=1
-ad=1.74 pd=12.58 as=1.74 ps=12.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4980 640 0 0 {name=ldDSg lab=vss}
-C {lab_pin.sym} 5020 610 0 1 {name=ldDSd lab=vss}
-C {lab_pin.sym} 5020 670 0 1 {name=ldDSs lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 5280 640 0 0 {name=DUMDD[1:0] body=vdd W=5.6 L=0.7 nf=1 mult=1
-ad=1.624 pd=11.78 as=1.624 ps=11.78
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5260 640 0 0 {name=ldDDg lab=vdd}
-C {lab_pin.sym} 5300 610 0 1 {name=ldDDd lab=vdd}
-C {lab_pin.sym} 5300 670 0 1 {name=ldDDs lab=vdd}
-T {row-end dummies} 5000 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 200 1440 0 0 {name=DUMRS[1:0] body=vss W=6 L=1.35 nf=1 mult=1
-ad=1.74 pd=12.58 as=1.74 ps=12.58
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 1440 0 0 {name=ldRSg lab=vss}
-C {lab_pin.sym} 220 1410 0 1 {name=ldRSd lab=vss}
-C {lab_pin.sym} 220 1470 0 1 {name=ldRSs lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 480 1440 0 0 {name=DUMRD[1:0] body=vdd W=5.6 L=0.7 nf=1 mult=1
-ad=1.624 pd=11.78 as=1.624 ps=11.78
-nrd=0 nrs=0 sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 460 1440 0 0 {name=ldRDg lab=vdd}
-C {lab_pin.sym} 500 1410 0 1 {name=ldRDd lab=vdd}
-C {lab_pin.sym} 500 1470 0 1 {name=ldRDs lab=vdd}
-T {row-end dummies} 200 1490 0 0 0.25 0.25 {}
-C {lab_wire.sym} 1020 160 0 0 {name=lca lab=comp_a}
-C {lab_wire.sym} 2620 160 0 0 {name=lcb lab=comp_b}
-C {lab_wire.sym} 4220 160 0 0 {name=lcc lab=comp_c}
-C {lab_wire.sym} 5820 160 0 0 {name=lcd lab=comp_d}
-C {lab_wire.sym} 1000 960 0 0 {name=lcr lab=comp_r}
