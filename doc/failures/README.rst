@@ -12,6 +12,7 @@ Notes
 
 - Cascode driven past the device range
 - Choke wound against the differential signal
+- Common-mode loop offset and the gain steps
 - Common-mode oscillation on vssp
 - Compression at the slow, hot, low-supply crossing
 - Envelope settling at ss_cold after a wake
