@@ -16,7 +16,9 @@ Notes
 - Common-mode oscillation on vssp
 - Compression at the slow, hot, low-supply crossing
 - Envelope settling at ss_cold after a wake
+- Gate buses joined in both blocks
 - Global supply symbols in a leaf schematic
+- Input load and driver gain that move with the state
 - Junction areas given as expressions were lost
 - Model decks stopped on a too-small time step
 - Output conductance of the short cascode
