@@ -1,51 +1,11 @@
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
-snap internal
 load ebeseg_drv -silent
 
-# drawing helpers in um
-proc um {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} { pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad metal2 $x $y 0.19; pad metal3 $x $y 0.17; pad via2 $x $y 0.14 }
-proc via3 {x y} { pad metal3 $x $y 0.19; pad metal4 $x $y 0.25; pad via3 $x $y 0.16 }
 proc via12 {x y} { via1 $x $y; via2 $x $y }
-
-# kit device centred at x y, mirrored left to right or turned a quarter on request
-proc device {name model x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$model $name {*}$args
-    select cell $name
-    if {$orient eq "mirror"} { sideways } elseif {$orient eq "turn"} { rotate 90 }
-    set bounds [select bbox]
-    set dx [expr {[um $x] - ([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
-    set dy [expr {[um $y] - ([lindex $bounds 1] + [lindex $bounds 3]) / 2}]
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-}
 
 # the generator takes the width of one finger
 proc nfet {name x y orient w l nf} {
@@ -98,12 +58,6 @@ proc tapcontact {x y} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
 }
 
-proc pin {name layer x y {half 0.15}} {
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    label $name c $layer
-    port make
-}
-
 # eight unit columns in the output stage order, replica driver in the middle
 set pitch 10.5
 set replica_width 21.0
@@ -152,18 +106,18 @@ set y_cap 70.3
 set top 83.6
 
 # full-width lines
-hwire metal2 $y_vss_low $left $right
-hwire metal2 $y_vss_pair $left $right
-hwire metal2 $y_tap_mid $left $right
-hwire metal2 $y_tap_high $left $right
-hwire metal2 $y_vtail $left $right
-hwire metal2 $y_in_p $left $right
-hwire metal2 $y_in_n $left $right
-hwire metal2 $y_vdd $left $right
+hwire metal2 $left $right $y_vss_low
+hwire metal2 $left $right $y_vss_pair
+hwire metal2 $left $right $y_tap_mid
+hwire metal2 $left $right $y_tap_high
+hwire metal2 $left $right $y_vtail
+hwire metal2 $left $right $y_in_p
+hwire metal2 $left $right $y_in_n
+hwire metal2 $left $right $y_vdd
 foreach group [list $y_ens_low $y_ens_high $y_ig $y_cm $y_sw] {
-    foreach {section y} $group { hwire metal2 $y $left $right }
+    foreach {section y} $group { hwire metal2 $left $right $y }
 }
-foreach {section y} $y_tail_cross { hwire metal4 $y $margin [expr {$width - $margin}] 0.5 }
+foreach {section y} $y_tail_cross { hwire metal4 $margin [expr {$width - $margin}] $y 0.5 }
 
 # substrate taps
 taprow p $y_tap_low 1.2 [expr {$width - 1.2}]
@@ -255,7 +209,7 @@ proc unit_column {x0 p_section n_section} {
         }
         foreach u {3.295 3.905} { via1 [expr {$x0 + $sign * $u}] $y_vss_pair }
         foreach u {2.505 4.695} { via1 [expr {$x0 + $sign * $u}] $y_tail }
-        hwire metal2 $y_tail [expr {$x0 + $sign * 0.92}] [expr {$x0 + $sign * 4.695}]
+        hwire metal2 [expr {$x0 + $sign * 0.92}] [expr {$x0 + $sign * 4.695}] $y_tail
         # the halves of sections a and b sit three columns apart, so their tails meet on metal4
         if {$section in {a b}} {
             set xs [expr {$x0 + $sign * 3.6}]
@@ -289,7 +243,7 @@ proc unit_column {x0 p_section n_section} {
         via1 [expr {$x0 + $sign * 4.6}] $y_tap_high
     }
     if {$p_section in {c d}} {
-        hwire metal2 $y_tail [expr {$x0 - 0.92}] [expr {$x0 + 0.92}]
+        hwire metal2 [expr {$x0 - 0.92}] [expr {$x0 + 0.92}] $y_tail
     }
 
     # common-mode resistor, drain switch and injector of the column's own unit
@@ -315,9 +269,9 @@ proc unit_column {x0 p_section n_section} {
     pfet MINJ_$tag $xi $y_pfet none 10 0.15 4
     gates $xi $y_pfet 1 5.0 4 0.045
     foreach dx {-0.96 0 0.96} { via1 [expr {$xi + $dx}] $y_sw_local }
-    hwire metal2 $y_sw_local [expr {$xs - 0.48}] [expr {$xi + 0.96}]
+    hwire metal2 [expr {$xs - 0.48}] [expr {$xi + 0.96}] $y_sw_local
     foreach dx {-0.48 0.48} { via1 [expr {$xi + $dx}] $y_inj_drain }
-    hwire metal2 $y_inj_drain [expr {$xi - 0.48}] [expr {$xi + 0.48}]
+    hwire metal2 [expr {$xi - 0.48}] [expr {$xi + 0.48}] $y_inj_drain
     via2 $xi $y_inj_drain
     vwire metal3 $xi $y_c $y_inj_drain 0.3
     via2 $xi $y_c
@@ -361,8 +315,8 @@ foreach side {p n} sign {-1 1} {
     }
 }
 rect metal1 [expr {$xr - 1.25}] [expr {$y_load + 2.0}] [expr {$xr + 1.25}] [expr {$y_load + 3.0}]
-hwire metal2 $y_tail [expr {$xr - 8.53}] [expr {$xr + 8.53}]
-hwire metal2 [expr {$y_pair - 1.3}] [expr {$xr - 8.75}] [expr {$xr + 8.75}]
+hwire metal2 [expr {$xr - 8.53}] [expr {$xr + 8.53}] $y_tail
+hwire metal2 [expr {$xr - 8.75}] [expr {$xr + 8.75}] [expr {$y_pair - 1.3}]
 
 nfet MTAIL_R $xr $y_pair none 8 0.5 1
 vwire metal1 $xr [expr {$y_pair - 4.275}] $y_vtail 0.29
@@ -395,12 +349,12 @@ set x_minj [expr {$xr + 3.9}]
 pfet MINJ_R $x_minj $y_pfet none 10 0.15 1
 gates $x_minj $y_pfet 1 5.0 1 0.045
 via1 [expr {$x_minj + 0.22}] $y_sw_local
-hwire metal2 $y_sw_local [expr {$x_msw + 0.22}] [expr {$x_minj + 0.22}]
+hwire metal2 [expr {$x_msw + 0.22}] [expr {$x_minj + 0.22}] $y_sw_local
 via1 [expr {$x_minj - 0.22}] $y_inj_drain
-hwire metal2 $y_inj_drain $x_cmr [expr {$x_minj - 0.22}]
+hwire metal2 $x_cmr [expr {$x_minj - 0.22}] $y_inj_drain
 vwire metal1 $x_minj [expr {$y_pfet + 5.35}] $y_vpark 0.29
 via1 $x_minj $y_vpark
-hwire metal2 $y_vpark $x_minj [expr {$x_minj + 2.5}]
+hwire metal2 $x_minj [expr {$x_minj + 2.5}] $y_vpark
 pin vpark metal2 [expr {$x_minj + 2.0}] $y_vpark
 
 # input coupling and bias, fed down the middle to the pair lines
@@ -420,11 +374,11 @@ foreach side {p n} sign {-1 1} {
     set x_inner [expr {$xb - $sign * 15.785}]
     set x_outer [expr {$xb + $sign * 15.785}]
     via12 $x_inner $y_bias
-    hwire metal3 $y_bias $x_inner $xr 0.3
+    hwire metal3 $x_inner $xr $y_bias 0.3
     via12 $x_outer $y_bias
     vwire metal3 $x_outer $y_bias $y_in_feed 0.3
     set x_feed [expr {$side eq "p" ? $x_in_p : $x_in_n}]
-    hwire metal3 $y_in_feed $x_outer $x_feed 0.3
+    hwire metal3 $x_outer $x_feed $y_in_feed 0.3
     via3 $x_feed $y_in_feed
     vwire metal4 $x_feed $y_in_feed [expr {$y_cap - 11.5}] 0.5
 
