@@ -85,3 +85,123 @@ The sizes were therefore not kept. Offset sizing needs an enable that leaves
 the charge on vref and vbota unchanged, with a compensator sized to the
 reference device's channel charge at each corner, and the toggle bench run
 again before the sizes return.
+
+Tails left on, sense input switched
+-----------------------------------
+
+The second enable leaves the charge on vref and vbota alone by never
+switching a section's tail. Its runs were made on a core whose driver also
+joined its gate buses, a drawing that was later set aside (design note "Gate
+buses joined in both blocks"), and the figures for the small OTAs below come
+from the same core. Each section OTA kept the sizes above, lost its
+foot switch, and gained two pfet_01v8_lvt switches at its sense input. The
+sense switch (8/0.35, gate on park) joins the resistor midpoint to the pair's
+sense gate while the section runs. The hold switch (1/0.35, gate on parkb)
+holds that gate at vref while the section is parked, so the pair stays
+balanced at vref in every state and its output current into the parked gate
+level is near zero. The replica loop kept its tail switch on rdy.
+
+An nfet switch was tried first and can't pass the sense level. At ss, 1.7 V,
+-40 C the node sits at 0.94 to 0.97 V, where a 4/0.15 nfet_01v8 measures
+about 1 Mohm and a 4/0.15 nfet_01v8_lvt about 43 kohm, against about 2.1 kohm
+for the 8/0.35 lvt pfet. With the 2/0.15 nfet the own testbench gave 51.0
+degrees at ss_cold.
+
+With the pfet switches the block passed its own sign-off (DRC, LVS, own
+testbench) and the whole core met power and backoff current, but the
+whole-core loop margins and the toggle bench failed. The sizes and the
+switches were therefore not kept.
+
+.. list-table:: Tails on with a switched sense input, extracted block
+   :header-rows: 1
+
+   * - figure
+     - run
+     - result
+   * - least phase margin of the five loops
+     - own testbench, tt / ss_cold / ff_hot
+     - 69.0 / 73.4 / 74.9 deg
+   * - least phase margin, seven loops
+     - signoff sim cmfb_loop at tt
+     - 59.1 deg (57.2 at 1.9 V, -40 C)
+   * - least phase margin, seven loops
+     - signoff sim cmfb_loop at ss_cold
+     - 54.5 deg (52.3 at 1.9 V, -40 C)
+   * - power at full code
+     - signoff sim sweep at tt
+     - 48.2 mW
+   * - backoff current ratio
+     - signoff sim backoff at tt
+     - 0.310
+
+The margin is lost at the pair's sense gate, which now sits behind the switch
+as well as the sense resistors. In hand runs of the cmfb_loop deck at
+ss_cold, section A read 54.7 degrees with the switch, 63.0 degrees with the
+switch replaced by a short, 53.7 degrees with a 16/0.35 switch and 56.3
+degrees with a 16/0.35 switch whose well is tied to the pair side. An added
+4/0.15 nfet_01v8_lvt in parallel gave 54.0 degrees, and longer zero
+resistors (6 um instead of 4 um, 8 um instead of 6 um in section D) raised the unity gain to 135 MHz and left
+the margin at 54.5 degrees. Note that the short shows the sized OTAs
+themselves have only about 3 degrees to spare at ss_cold on the extracted
+core, and less at 1.9 V, -40 C.
+
+On the toggle bench (signoff sim toggle at tt, extracted core) every single
+section toggle settled as fast as before or faster, and cm_settling stayed
+within 5.1 ns. B, C and D off together and the successive turn-on did not.
+
+.. list-table:: Toggle bench at tt, extracted core, envelope / common mode settling in ns
+   :header-rows: 1
+
+   * - event
+     - tail switched, small OTAs
+     - tails on, switched sense input
+   * - wake_on
+     - 4.81 / 4.31
+     - 3.70 / 4.18
+   * - d_off
+     - 2.78 / 3.61
+     - 3.92 / 3.49
+   * - d_on
+     - 4.67 / 4.17
+     - 3.61 / 4.01
+   * - c_off
+     - 4.38 / 3.75
+     - 2.96 / 3.32
+   * - c_on
+     - 4.38 / 4.43
+     - 3.13 / 4.40
+   * - b_off
+     - 2.98 / 3.17
+     - 3.36 / 3.54
+   * - b_on
+     - 3.20 / 4.86
+     - 3.09 / 5.03
+   * - bcd_off
+     - 3.60 / 2.95
+     - 6.90 / 3.88
+   * - seq_on
+     - 4.78 / 4.28
+     - 17.35 / 4.23
+
+The kick on vref is no longer the cause. vref moved by 37.5 mV at its largest
+(bcd_off) against 48.9 mV with the small OTAs in the same bench, and by 4.9 to
+8.1 mV downward at every turn-on, where the small OTAs gave 9 to 10 mV upward
+at every turn-on but b_on. vbota, probed in hand runs of both decks, moved by
+28 mV at bcd_off and 16 mV at d_off in both, so those kicks come from
+elsewhere in the core. At the single turn-on events it moved by 5.6 to 8.8 mV
+against 12 to 16.5 mV with the tail switched. The parked gate level vpark_buf
+also moved alike in both, by up to 7.6 mV from state to state, and had not
+settled to 1 mV within 40 ns in either, so the parked OTAs, which now drive a
+small balanced current into it, do not visibly load it.
+
+The failing events instead show a slow tail on the envelope. After seq_on it
+sits 0.5 to 0.8 % above its final value from 8 to 20 ns and decays with a
+time constant of roughly 20 ns, against 0.2 to 0.5 % in the same window with
+the small OTAs. A hand run of the same deck in which each parked OTA drove
+an ideal copy of vpark_buf, instead of vpark_buf itself, gave the same
+envelope after seq_on to within 0.05 %. The cause was not traced further.
+
+An enable for sized OTAs therefore also needs the loop margin back with the
+switch in place (a lower unity gain, or a sense pole moved clear of it), and
+the slow envelope tail after bcd_off and seq_on traced, before the toggle
+bench is run again.
