@@ -98,11 +98,12 @@ flow:
 # so the samples differ from the sign-off's 20
 MISMATCH_SAMPLES ?= 200
 MISMATCH_SEED ?= 20261
+MISMATCH_CORES ?= $(shell nproc)
 # A sample outside the limits makes signoff sim exit non-zero, and is counted below; a
 # sample that did not run is missing from values.csv, which the count refuses.
 mismatch: $(NETLISTS) $(LAYOUTS)
 	@mkdir -p build
-	-signoff sim signoff/ebeseg.toml steps --corner tt --samples $(MISMATCH_SAMPLES) \
+	-signoff sim signoff/ebeseg.toml steps --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_CORES) \
 	  --seed $(MISMATCH_SEED) --out build/mismatch > build/mismatch.log 2>&1
 	grep -E '^(steps|row)' build/mismatch.log
 	python3 tools/mismatch.py build/mismatch/spec/values.csv signoff/ebeseg.limits.toml \
