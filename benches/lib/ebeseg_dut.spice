@@ -5,7 +5,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * full code: differential source EMF that gives 3 dBm at the balun load in S8 at tt
-.param vin_fs=0.0986
+.param vin_fs=0.0961
 
 .subckt ebeseg_dut src_p src_n pd_in phi1_in phi2_in phi3_in vsrc vdig load_p load_n
 xsup vsrc vbrd vdd vss vssp ebeseg_supply
