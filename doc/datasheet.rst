@@ -118,8 +118,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures come from run G, ``bash .ci/run`` on a clean clone of the commit
-that set the regulated tail bias driver aside (spec/table.md and
+The figures come from run J, ``bash .ci/run`` on a clean clone of the commit
+that retuned full code for the output stage's longer cascode (spec/table.md and
 spec/values.csv of its ``signoff run signoff/ebeseg.toml``), at the three
 corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and capacitors
 high; ff_hot: ff, 1.9 V, 85 C, low) and at the crossings named in the rows.
@@ -138,44 +138,44 @@ code is the drive that gives 3 dBm in S8 at tt.
      - ff_hot
      - Limit
    * - Small-signal gain, S8 (dB)
-     - 16.27
-     - 17.24
-     - 15.19
+     - 16.59
+     - 17.51
+     - 15.60
      -
    * - Output at full code, S8 (dBm)
-     - 2.96
-     - 3.84
-     - 1.94
+     - 3.01
+     - 3.82
+     - 2.07
      -
    * - Output P1dB (dBm)
-     - 7.50
-     - 6.94
-     - 8.08
+     - 7.27
+     - 6.77
+     - 7.58
      -
    * - Gain at 6 dBm against small signal (dB)
-     - 0.57
-     - 0.74
-     - 0.44
-     - at most 1
-   * - The same at 1.7 V and 85 C (dB)
-     - 0.70
-     - 0.88
+     - 0.64
+     - 0.77
      - 0.55
      - at most 1
+   * - The same at 1.7 V and 85 C (dB)
+     - 0.80
+     - 0.96
+     - 0.68
+     - at most 1
    * - Gain steps 8-4, 4-2, 2-1 (dB)
-     - 5.56 to 5.91
-     - 5.58 to 5.91
-     - 5.52 to 5.90
+     - 5.97 to 6.07
+     - 5.96 to 6.08
+     - 5.99 to 6.06
      - 5.2 to 6.8
    * - Gain steps over 20 mismatch samples (dB)
-     - 5.21 to 6.24
+     - 5.62 to 6.42
      -
      -
      - 5.2 to 6.8
    * - Supply power at full code (mW)
-     - 47.33
-     - 36.84
-     - 62.95
+     - 46.97
+     - 36.70
+     - 62.21
      - at most 50 at tt
    * - Supply current at -12 dBm, segmented against all on
      - 0.308
@@ -183,14 +183,14 @@ code is the drive that gives 3 dBm in S8 at tt.
      -
      - at most 0.40 at tt
    * - Envelope settling after a section toggle (ns)
-     - 2.53 to 12.01
-     - 3.46 to 16.11
-     - 1.04 to 4.82
+     - 2.94 to 4.81
+     - 3.73 to 11.88
+     - 1.68 to 4.84
      - at most 6, missed
    * - Driver common-mode settling (ns)
-     - 3.02 to 4.54
-     - 3.35 to 6.04
-     - 2.56 to 4.15
+     - 2.92 to 4.65
+     - 3.29 to 6.14
+     - 2.64 to 4.13
      - at most 10
    * - Wake from power-down to within 1 dB (ns)
      - 105
@@ -198,14 +198,14 @@ code is the drive that gives 3 dBm in S8 at tt.
      - 78
      - at most 200
    * - Common-mode loop phase margin (degrees)
-     - 66.5
-     - 63.3
-     - 70.5
+     - 65.9
+     - 62.6
+     - 70.0
      - at least 60
    * - The same at 1.9 V and -40 C (degrees)
-     - 65.9
-     - 62.0
-     - 70.0
+     - 65.3
+     - 61.3
+     - 69.5
      - at least 60
    * - Reference current after ramps and release (%)
      - 99.995
@@ -213,14 +213,14 @@ code is the drive that gives 3 dBm in S8 at tt.
      - 99.995
      - 95 to 105
    * - Largest output-stage device voltage (V)
-     - 1.70
-     - 1.73
-     - 1.68
+     - 1.75
+     - 1.72
+     - 1.79
      - at most 1.95
    * - Common mode left 2 ns after a kick
-     - 0.0015
-     - 0.0030
-     - 0.0006
+     - 0.0233
+     - 0.0369
+     - 0.0119
      - at most 0.1
    * - Power-down current (uA)
      -
@@ -228,41 +228,64 @@ code is the drive that gives 3 dBm in S8 at tt.
      - 12.6
      - 2 (stretch), missed
    * - Control-to-envelope skew across sections (ps)
-     - 1093
-     - 1298
-     - 1021
+     - 1085
+     - 1244
+     - 1009
      - 100 (stretch), missed
 
-The envelope settling row is missed where B, C and D switch together: their
-tails kick the tail bias vtail, which recovers through the reference diode in
-about 25 ns at ss_cold, and section A's envelope follows it. Single toggles
-settle within 4.40 ns at tt, but B, C and D off together take 12.01 ns, on
-from rest 10.07 ns and on after a wake 7.69 ns; at ss_cold the turn-ons of C
-and D alone also miss (6.84 and 9.02 ns). Every toggle meets the row at
-ff_hot. The design notes "Tail bias recovery after several sections switch",
-"Envelope settling at ss_cold after a wake" and "Replica loop wind-up during a
-wake" hold the attempts.
+The envelope settling row is missed at ss_cold only, where B, C and D
+switch off together (11.88 ns) and turn on at successive samples from rest
+(7.74 ns); every other event settles within 5.61 ns there, and every
+event within 4.81 ns at tt and 4.84 ns at ff_hot. The turn-off of B,
+C and D kicks the tail bias vtail, which recovers through the reference
+diode in about 25 ns at ss_cold, and section A's envelope follows it; that
+is not the whole cause, and the rest is not yet attributed. The design notes
+"Tail bias recovery after several sections switch", "Envelope settling at
+ss_cold after a wake" and "Replica loop wind-up during a wake" hold the
+attempts.
 
-The least gain step over the mismatch samples, 5.21 dB, is 0.01 dB inside
-its limit. The 60 steps of the 20 samples have a mean of 5.73 dB and a
-standard deviation of 0.22 dB, so the lower limit is 2.4 standard deviations
-away and a larger sample would be expected to cross it.
+The nominal gain steps sit within 0.07 dB of 6.02 dB at every corner, and
+5.96 to 6.11 dB at the two crossings (hand runs of ``signoff sim steps``).
+Over the 20 mismatch samples of run J the 60 steps have a mean of 6.03 dB and
+a standard deviation of 0.17 dB. ``make mismatch``, 200 samples at tt with
+the seed 20261 on the same circuit, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Steps 8-4, 4-2, 2-1, mean (dB)
+     - 6.03
+   * - Standard deviation (dB)
+     - 0.16
+   * - Least and greatest step (dB)
+     - 5.54, 6.56
+   * - Samples with every step within 5.2 to 6.8 dB
+     - 200 of 200
+   * - Samples with every step within 5.6 to 6.4 dB
+     - 191 of 200
+
+The spread is that of the common-mode loops' offsets (about 11 mV sigma a
+loop), which move each section's output-stage bias; OTAs sized for a 3 mV
+offset were tried twice and are not in the design (design note "Common-mode
+loop offset and the gain steps").
 
 .. image:: ebeseg_gain_current.png
 
-Gain and supply current against output power, all sections on (run G, sweep
+Gain and supply current against output power, all sections on (run J, sweep
 bench; the grey line marks 6 dBm).
 
 .. image:: ebeseg_states.png
 
-Output and supply current in each state at full-code drive (run G, function
+Output and supply current in each state at full-code drive (run J, function
 bench).
 
 .. image:: ebeseg_toggle.png
 
 Envelope after a section toggle at tt, against its level 38 to 40 ns after
 the control edge at the core pin, with the 1% band: the whole step over the
-first 12 ns (left) and the band over the 40 ns hold (right) (run G, toggle
+first 12 ns (left) and the band over the 40 ns hold (right) (run J, toggle
 bench). The
 switching of B, C and D together shows the tail bias recovery.
 
@@ -275,7 +298,7 @@ After pd falls, the reference starts, rdy rises once the driver tails are up,
 and the sections then enable. Until rdy, the replica loop is held at a preset
 near its settled level, so parked sections are ready for a turn-on as soon as
 the wake ends. The output is within 1 dB of its final level 78 to 136 ns after
-the release (run G).
+the release (run J).
 
 Segment controller interface
 ----------------------------
@@ -344,7 +367,7 @@ SystemVerilog model of the complex envelope. Its gains, compression, section
 delays and step shapes are fitted at each corner to whole-core transistor
 runs on the extracted blocks, and it is checked against a further transistor
 run that the fit never saw. The figures below come from the model bench of
-run G at each corner.
+run J at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -355,25 +378,25 @@ run G at each corner.
      - ff_hot
      - Limit
    * - Model against transistors, full-code gain, worst state (dB)
-     - 0.071
-     - 0.092
-     - 0.035
+     - 0.099
+     - 0.125
+     - 0.040
      - at most 0.5
    * - Two-tone IM3, 10 MHz apart, peak at full code, phi a quarter cycle
        late (dBc)
-     - -32.5
      - -31.5
-     - -32.9
+     - -30.5
+     - -31.8
      - at most -28
    * - The same, phi a quarter cycle early (dBc)
-     - -41.8
-     - -44.9
-     - -39.5
+     - -38.3
+     - -36.7
+     - -37.7
      -
 
 The permitted latency error follows from these runs: with phi within a
 quarter cycle (1.56 ns) of the RF envelope either way, which the half-cycle
-alignment step always reaches, IM3 stays at -31.5 dBc or lower at every
+alignment step always reaches, IM3 stays at -30.5 dBc or lower at every
 corner. Phi late is the worse direction, because it adds to the sections' own
 turn-on delays. Larger errors were not run.
 
@@ -381,10 +404,10 @@ turn-on delays. Larger errors were not run.
 
 Spectrum of the model's output envelope for the two tones at each corner,
 phi a quarter cycle late and a sample on every envelope peak, the worst of
-the four cases at every corner in run G (model bench records
+the four cases at every corner in run J (model bench records
 two_tone_late_0.txt). The lines are 5 MHz apart, on either side of the
 carrier; the dashed marks are the IM3 limit at -15 and +15 MHz. The products
-at -35 and +35 MHz are as high as -26 dBc at ss_cold: they come from the
+at -35 and +35 MHz reach about -25 dBc at ss_cold (read from the plot): they come from the
 sections switching on and off with the envelope and are not held by any row
 of the specification.
 

@@ -319,3 +319,109 @@ plain ngspice on the schematic at the corner named.
        clean-clone run of ``bash .ci/run`` after the change, took 10 min 10 s
        wall and 70.7 CPU minutes (69 min 44 s user, 1 min 2 s system) on 8
        cores, so a 2-core machine needs about 35 to 40 minutes
+
+Review of the built specification
+---------------------------------
+
+A review of the built specification read the landed netlists, benches,
+layouts, model, controller and notes, and ran operating points and AC runs of
+the steps deck on the extracted core at tt, nominal and for two mismatch
+samples. Its findings follow. Run J is ``bash .ci/run`` in a clean clone of
+the commit that retuned full code for the longer cascode; hand runs are the
+sign-off decks, or copies of them with probes, on the extracted core at the
+corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 24
+     - The extracted steps at tt were 5.56, 5.70 and 5.91 dB against
+       6.02 dB. Of the S8 to S4 step, the load seen by rfout moved with the
+       output conductance of the on units (cascode and common-source device
+       at L = 0.15 um), -0.32 dB; the input node rose as sections turned
+       off, -0.08 dB; each section's driver gain rose, -0.09 dB.
+     - serious
+     - The cascode is L = 0.3 um, eight fingers of 6.25 um, with the
+       replica's cascode and the row dummies to match, which brings a
+       unit's output conductance at 2.4 GHz from 60 to 16.5 uS (schematic).
+       Most of the driver gain rise was the output swing fed back through
+       the output units, which the cascode removed. The input load, the
+       Miller conductance of the on units' input pairs, is attributed; its
+       remedy, neutralising capacitors, did not track the corners and is not
+       built.
+     - steps on the extracted core (run J): 5.97 to 6.07 dB at tt, 5.96 to 6.08 dB at ss_cold, 5.99 to 6.06 dB at ff_hot; hand runs of
+       ``signoff sim steps`` at 1.7 V and 85 C and at 1.9 V and -40 C at
+       every corner: 5.96 to 6.11 dB; design notes "Output conductance of
+       the short cascode" and "Input load and driver gain that move with
+       the state"
+   * - 25
+     - The 20-sample step row passed by 0.01 dB (least 5.21 dB). Each
+       loop's offset moves its section's output-stage bias one for one, and
+       the OTA pairs (2/0.5) and mirrors (1.4/0.35) give 11.0 mV sigma a
+       loop.
+     - serious
+     - Not built. OTAs sized for 2.9 mV (16 um2 pairs, 7.8 um2 mirrors)
+       brought the 60 steps to a sigma of 0.066 dB on the extracted core,
+       but each OTA enable then moved the channel charge of its reference
+       device on vref by up to 20 mV and its tail's on vbota by 44 mV, and
+       cm_settling reached 19.9 ns. The sizes need an enable that leaves
+       that charge in place.
+     - gain_step_mismatch (run J): 5.62 to 6.42 dB, mean 6.03 dB, sigma 0.17 dB; ``make mismatch`` over 200
+       samples: mean 6.03 dB, sigma 0.16 dB, 5.54 to 6.56 dB, every
+       sample within 5.2 to 6.8 dB and 95.5% of them within 5.6 to 6.4 dB; pending item gain_step_spread; design note
+       "Common-mode loop offset and the gain steps"
+   * - 26
+     - The layout drew each OTA pair as two single devices mirrored about
+       the centre, not common-centroid.
+     - serious
+     - Not built with the present sizes. The sized OTAs were drawn with
+       pairs and mirrors common-centroid between dummies, clean in DRC and
+       LVS, and go with the sizes of finding 25.
+     - ebeseg_cmfb DRC and LVS (run J), on the present drawing
+   * - 27
+     - The gate wiring was about 16 fF a unit on A and B against 22 fF on
+       C and 20 fF on D, so in S8 the C and D gate swings were 0.959 and
+       0.956 of A's.
+     - serious
+     - The output stage's gate buses give every unit the same length of
+       wire, 36 um stubs for A and B and a middle piece for D, behind a vcas
+       shield: 12.7 to 13.6 fF a unit in its own extraction, and C and D
+       swing 1.004 and 0.998 of A's in S8 (hand run at tt).
+     - steps on the extracted core against the schematic (run J); design
+       note "Unequal gate wire in the output stage"
+   * - 28
+     - With an ideal clamp on vtail the B, C, D-off event still took
+       6.09 ns at ss_cold, and the D-on (9.02 ns) and C-on (6.84 ns) events
+       at ss_cold were not attributed.
+     - serious
+     - Open; the settling work that follows attributes each event. The
+       pending reason no longer names vtail as the whole cause.
+     - toggle at every corner (run J): every event within 4.81 ns at tt and
+       4.84 ns at ff_hot; at ss_cold B, C, D off 11.88 ns and the successive
+       turn-on from rest 7.74 ns, the others within 5.61 ns
+   * - 29
+     - Each switched tail's gate charge rises by about 4.2 fC as its drain
+       switch opens; B, C and D's 28 tails put about 5.6 mV on vtail, which
+       recovers in 18 ns at tt and 25 ns at ss_cold, and no capacitor value
+       cures it.
+     - serious
+     - Open; a tail bias that a toggle leaves undisturbed is the settling
+       work that follows.
+     - toggle at every corner (run J), as finding 28
+   * - 30
+     - ebeseg_drv passes LVS with the pieces of gc_p, gc_n, gd_p and gd_n
+       taken as joined by the level above, and no level above is drawn.
+     - minor
+     - Not built. Joining them in the driver block as well as in the
+       output stage nearly doubled the gate wire, and compression at ss,
+       1.7 V, 85 C reached 1.011 dB and the least loop margin at ss, 1.9 V,
+       -40 C 59.85 degrees. The join belongs in one block, with the two
+       blocks checked abutted as one cell.
+     - design note "Gate buses joined in both blocks"; pending item
+       ebeseg_drv_join

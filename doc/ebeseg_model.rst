@@ -172,12 +172,12 @@ printed for each of the four cases (row im3, at most -28 dBc).
 Results
 -------
 
-The figures below come from ``signoff sim signoff/ebeseg.toml model --corner
-CORNER``, run once at each corner beside at most one other run of the bench
-on a patched copy, with the three drawn blocks
-from their extracted layouts and the other three leaves as schematics, on
-the version whose loops carry the OTA bleed. The CPU time is that of the three
-ngspice runs, which varies by about 20% with the load of the machine.
+The figures below come from the model bench of run J, ``bash .ci/run`` in a
+clean clone of the commit that retuned full code for the output stage's
+longer cascode, with the three drawn blocks from their extracted layouts and
+the other three leaves as schematics, and the transistor runs at a largest
+step of 12 ps. The CPU time is that of the three ngspice runs, while the
+other benches of the sign-off ran beside them on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -189,31 +189,31 @@ ngspice runs, which varies by about 20% with the load of the machine.
      - Settling misfit
      - ngspice CPU
    * - tt
-     - 0.013, 0.070, 0.063, 0.050
-     - -32.67, -32.82
-     - -43.90, -41.37
-     - 0.95%
-     - 7.3 min
+     - 0.036, 0.080, 0.099, 0.097
+     - -31.70, -31.49
+     - -38.30, -38.52
+     - 1.22%
+     - 8.4 min
    * - ss_cold
-     - 0.015, 0.091, 0.092, 0.081
-     - -31.65, -32.08
-     - -45.67, -45.57
-     - 1.10%
-     - 7.1 min
+     - 0.033, 0.098, 0.122, 0.125
+     - -30.52, -30.67
+     - -36.67, -38.14
+     - 1.39%
+     - 10.0 min
    * - ff_hot
-     - 0.010, 0.035, 0.020, 0.010
-     - -33.00, -33.02
-     - -41.29, -39.24
-     - 0.79%
-     - 5.9 min
+     - 0.032, 0.032, 0.040, 0.039
+     - -32.10, -31.76
+     - -37.70, -37.88
+     - 0.94%
+     - 7.8 min
 
 The settling misfit is the rms difference between the fitted enables and the
 transistor envelope over the state changes of the characterisation run,
-against the full-code envelope. The model run in Icarus on the same control
-edges differs from that record by 0.82% (tt), 1.01% (ss_cold) and 0.71%
-(ff_hot).
+against the full-code envelope. In run G, on the short-cascode output stage,
+the model run in Icarus on the same control edges differed from that
+record by 0.82% (tt), 1.01% (ss_cold) and 0.71% (ff_hot).
 
-The fitted parameters of the same runs:
+The fitted parameters of run G, on the short-cascode output stage:
 
 .. list-table::
    :header-rows: 1

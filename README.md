@@ -35,55 +35,65 @@ simulate their extracted layouts (capacitance only) with the other three
 leaves as schematics. Each drawn block also passes one row of its own in
 signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
-The extracted column is run G, the clean-clone run of `bash .ci/run` on the
-commit that set the regulated tail bias driver aside, with the parked-gate
-follower as four copies of the replica's and the toggle bench holding each
-state 40 ns (24 min 7 s wall, 116.4 CPU min on 8 cores): `signoff run
-signoff/ebeseg.toml`, worst over tt, ss_cold and ff_hot and, for the
-mismatch row, over 20 fixed-seed samples at tt. The schematic column comes
-from hand runs of the same decks in plain ngspice on the schematic at the
-corners named, on earlier versions; a dash means the row was not run on the
-schematic. Rows not met are listed in `signoff/pending`. The whole run ends
-in SIGNOFF OPEN, and only SIGNOFF PASS is signed off.
+The extracted column is run J, the clean-clone run of `bash .ci/run` on the
+commit that retuned full code for the output stage's longer cascode
+(@TIME@ on 8 cores): `signoff run signoff/ebeseg.toml`, worst over tt,
+ss_cold and ff_hot and, for the mismatch row, over 20 fixed-seed samples at
+tt. The schematic column comes from hand runs of the same decks in plain
+ngspice on the schematic at the corners named, on earlier versions; a dash
+means the row was not run on the schematic. Rows not met are listed in
+`signoff/pending`. The whole run ends in SIGNOFF OPEN, and only SIGNOFF PASS
+is signed off.
 
 | row | limit | schematic | extracted core | status |
 |---|---|---|---|---|
 | function_tt, function: adjacent state pairs stepping | at least 3 | 3 (tt) | 3 at every corner | met |
-| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.44 to 0.74 (ss_cold) | met |
-| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.55 to 0.88 (ss) | met |
-| gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.52 to 5.91 | met |
-| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.21 to 6.24 | met |
+| compression: gain at 6 dBm against small signal | at most 1 dB | 0.46 (tt), 0.56 (ss_cold), 0.37 (ff_hot) | 0.55 to 0.77 (worst ss_cold) | met |
+| compression_hot_low_supply: as compression at 1.7 V, 85 C | at most 1 dB | 0.70 (ss) | 0.676 to 0.957 (worst ss) | met |
+| gain_step: each adjacent step | 5.2 to 6.8 dB | 5.69 to 5.95 | 5.96 to 6.08 | met |
+| gain_step_mismatch: 20 samples at tt | 5.2 to 6.8 dB | - | 5.62 to 6.42 | met |
 | backoff_current: S2 against all-on at -12 dBm | at most 0.40 | - | 0.308 (tt) | met |
-| envelope_settling | at most 6 ns | - | single toggles 2.53 to 4.40 (tt), but B, C, D off 12.01, on from rest 10.07 and on after the wake 7.69; up to 16.11 (ss_cold); 1.04 to 4.82 (ff_hot) | missed, pending |
-| cm_settling | at most 10 ns | - | 3.02 to 4.54 (tt), up to 6.04 (ss_cold), up to 4.15 (ff_hot) | met |
-| successive_turn_on (own row) | at most 6 ns | - | 7.69 after the wake and 10.07 from rest (tt), 10.36 and 16.11 (ss_cold), 4.19 and 4.18 (ff_hot) | missed, pending |
-| wake | at most 200 ns | - | 78 to 136 (ss_cold) | met |
-| power at full code (tt) | at most 50 mW | 47.2 | 47.33 | met |
-| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 63.31 to 76.21 | met |
-| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 61.99 to 77.05 | met |
+| envelope_settling | at most 6 ns | - | every event within 4.81 (tt) and 4.84 (ff_hot); at ss_cold B, C, D off 11.88 and on from rest 7.74, the others within 5.61 | missed, pending |
+| cm_settling | at most 10 ns | - | 2.64 to 6.14 (worst ss_cold) | met |
+| successive_turn_on (own row) | at most 6 ns | - | 4.81 after the wake and 4.78 from rest (tt), 5.61 and 7.74 (ss_cold), 4.84 and 4.82 (ff_hot) | missed, pending |
+| wake | at most 200 ns | - | 78 to 136 (worst ss_cold) | met |
+| power at full code (tt) | at most 50 mW | 47.2 | 46.97 | met |
+| cmfb_phase_margin: every loop, S8 and S1 | at least 60 deg | 64.8 (tt, before the replica loop change) | 62.60 to 76.20 | met |
+| cmfb_phase_margin_cold_high_supply: 1.9 V, -40 C | at least 60 deg | 68.2 (ss, replica loop) | 61.31 to 77.05 | met |
 | bias_startup | 95 to 105 % | the start-up bench runs the bias schematic alone | 99.995 to 100 | met |
-| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.68 to 1.73 | met |
-| cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0006 to 0.0030 | met |
+| stress (own row): largest device voltage, output stage | at most 1.95 V | 1.65 to 1.72 over 8 corners and crossings | 1.72 to 1.79 | met |
+| cm_stability (own row): kicked common mode left after 2 ns | at most 0.1 | 0.0020 (ff_hot) | 0.0119 to 0.0369 | met |
 | sleep_current (stretch) | at most 2 uA | - | 12.6 (ff_hot) | missed, stretch |
-| skew (stretch) | at most 100 ps | - | 1021 to 1298 (ss_cold) | missed, stretch |
+| skew (stretch) | at most 100 ps | - | 1009 to 1244 | missed, stretch |
 | chain_shift (own row): controller samples in the function bench not shifted exactly | 0 | - | 0 at every corner | met |
 | logic_bench: failed checks of the controller testbench | 0 | - | 0 of 95548 checks, Icarus, controller into the envelope model | met |
 | logic_reset: unknown controller outputs after reset | 0 | - | 0 over 311 cycles, same run | met |
 | flow_setup: worst setup slack of the routed controller, slow and fast | at least 0 ns | - | 0.131 (slow), 1.218 (fast) | met |
 | flow_hold: worst hold slack, same run | at least 0 ns | - | 0.586 (slow), 0.143 (fast) | met |
 | flow_routing: routing and antenna violations, same run | 0 | - | 0 | met |
-| model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | 0.013 to 0.071 (tt), up to 0.092 (ss_cold), up to 0.035 (ff_hot) | met |
-| im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -32.55 (tt), -31.52 (ss_cold), -32.89 (ff_hot), with phi late | met |
+| model_gain: envelope model against a whole-core transient, full-code gain in each state | at most 0.5 dB | - | up to 0.099 (tt), 0.125 (ss_cold), 0.040 (ff_hot) | met |
+| im3: two tones through the controller and the model, a quarter cycle of latency error | at most -28 dBc | - | -31.49 (tt), -30.52 (ss_cold), -31.76 (ff_hot), with phi late | met |
 
-The 60 gain steps of the 20 mismatch samples have a mean of 5.73 dB and a
-standard deviation of 0.22 dB in run G. Run F, whose samples drew other values
-because the four-copy follower adds devices to the netlist, gave 5.75 and
-0.23 dB with a least step of 5.43 dB. The lower limit of 5.2 dB is 2.4
-standard deviations below the mean, so a larger sample would be expected to
-cross it; the row is met on these 20 samples only.
+The output stage's cascode is L = 0.3 um, which takes most of the units'
+output conductance off the load, and its gate buses give every unit the same
+length of wire, so the nominal steps sit within 0.07 dB of 6.02 dB at every
+corner (run J) and within 0.11 dB at the two crossings (hand runs of
+`signoff sim steps`, 5.96 to 6.11 dB). The 60 steps of the 20 mismatch
+samples have a mean of 6.03 dB and a standard deviation of 0.17 dB in run J,
+with one step (6.42 dB) outside 5.6 to 6.4 dB. `make mismatch` over 200
+samples at tt (seed 20261) on the same circuit gave a mean of 6.03 dB, a
+standard deviation of 0.16 dB and steps from 5.54 to 6.56 dB: every sample is
+within the limits of 5.2 to 6.8 dB, and 95.5% of the samples have all three
+steps within 5.6 to 6.4 dB. The spread is that of the common-mode loops'
+offsets, and stays open in `signoff/pending` (gain_step_spread) against a
+standard deviation of 0.1 dB.
+
+ebeseg_drv still passes LVS with the pieces of gc_p, gc_n, gd_p and gd_n
+declared joined by the output stage's gate buses, and no drawn level checks
+that join (`signoff/pending`, ebeseg_drv_join).
 
 Full code (vin_fs) gives 3 dBm in S8 at tt on the extracted core: the function
-bench's S8 output there is 2.96 dBm in run G. The crossings that came out worst in
+bench's S8 output there is 3.01 dBm in run J. The crossings that came out worst in
 hand runs are kept as rows at 1.7 V and 85 C, and at 1.9 V and -40 C, at every
 corner (doc/crossed-corners.rst).
 
@@ -97,16 +107,16 @@ in every state. pd stays low from a source, because the controller holds it
 high through its reset and a wake would precede the states. shift_errors
 counts the output samples, I and Q once a cycle, that differ from the input
 shifted by the state's places, and the project's own row chain_shift holds
-it at 0. The table gives the function bench of run G at each corner, with
+it at 0. The table gives the function bench of run J at each corner, with
 the three drawn blocks from their extracted layouts. With phi from sources
 instead of the controller, a run at tt on an earlier version gave 2.89,
 -2.71, -8.39 and -14.28 dBm.
 
 | corner | states_stepping | shift_errors | output S8, S4, S2, S1 (dBm) | supply current S8, S4, S2, S1 (mA) |
 |---|---|---|---|---|
-| tt | 3 | 0 | 2.96, -2.68, -8.39, -14.28 | 26.46, 14.18, 8.09, 5.02 |
-| ss_cold | 3 | 0 | 3.84, -1.86, -7.57, -13.48 | 21.93, 11.68, 6.61, 4.06 |
-| ff_hot | 3 | 0 | 1.94, -3.61, -9.30, -15.19 | 33.32, 17.88, 10.24, 6.38 |
+| tt | 3 | 0 | 3.01, -3.11, -9.21, -15.18 | 26.27, 14.08, 8.03, 4.99 |
+| ss_cold | 3 | 0 | 3.82, -2.33, -8.46, -14.42 | 21.81, 11.63, 6.57, 4.04 |
+| ff_hot | 3 | 0 | 2.07, -3.98, -10.05, -16.03 | 32.94, 17.69, 10.13, 6.32 |
 
 ## Use
 
@@ -135,6 +145,11 @@ The segment controller through the stock OpenROAD flow on sky130hd, work
 into build/flow ("Segment controller", Place and route):
 
     make flow
+
+The gain steps over 200 mismatch samples at tt, with a seed of the target's
+own, their yield, mean and spread (tools/mismatch.py), outside CI:
+
+    make mismatch
 
 The tests, which CI runs through `.ci/run`:
 
