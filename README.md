@@ -37,7 +37,7 @@ signoff/ebeseg_drv.toml, ebeseg_cmfb.toml and ebeseg_out.toml.
 
 The extracted column is run J, the clean-clone run of `bash .ci/run` on the
 commit that retuned full code for the output stage's longer cascode
-(@TIME@ on 8 cores): `signoff run signoff/ebeseg.toml`, worst over tt,
+(54 min 53 s wall, 250 CPU min on 8 cores): `signoff run signoff/ebeseg.toml`, worst over tt,
 ss_cold and ff_hot and, for the mismatch row, over 20 fixed-seed samples at
 tt. The schematic column comes from hand runs of the same decks in plain
 ngspice on the schematic at the corners named, on earlier versions; a dash
