@@ -425,3 +425,10 @@ corner named.
        blocks checked abutted as one cell.
      - design note "Gate buses joined in both blocks"; pending item
        ebeseg_drv_join
+   * - 31
+     - At ss, 1.7 V, -40 C the delay-cell comparators' tails sat in triode;
+       in 8 of 20 mismatch samples a section never turned on.
+     - serious
+     - Replica load top at 1.2 V; push-pull comparator outputs.
+     - gain_step_mismatch_ss_cold; note "Delay-cell comparators without
+       tail headroom"

@@ -15,6 +15,7 @@ Notes
 - Common-mode loop offset and the gain steps
 - Common-mode oscillation on vssp
 - Compression at the slow, hot, low-supply crossing
+- Delay-cell comparators without tail headroom
 - Envelope settling at ss_cold after a wake
 - Gate buses joined in both blocks
 - Global supply symbols in a leaf schematic
