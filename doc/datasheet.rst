@@ -111,15 +111,19 @@ Operating conditions
    * - Load
      - 100 ohm differential balun, through the external choke (4.5 nH a
        half, centre-tapped, k = 0.9), 0.63 pF shunt and 4.35 nH series, Q of
-       50, with 1 nH bondwires and a 0.35 pF pad on each rfout
+       50, with 1 nH bondwires and a 0.35 pF pad with its ESD pair at a Q of
+       20 on each rfout, returned to the board ground in every figure here
    * - Baseband clock
      - 160 MHz
+
+The output stage's common mode relies on the pads' loss: with pads of Q 50 it
+was seen to oscillate at -40 C with all sections on.
 
 Electrical characteristics
 --------------------------
 
-The figures come from run J, ``bash .ci/run`` on a clean clone of the commit
-that retuned full code for the output stage's longer cascode (spec/table.md and
+The figures come from run K, ``bash .ci/run`` on a clean clone of the commit
+that rebuilt the delay cells' comparators (spec/table.md and
 spec/values.csv of its ``signoff run signoff/ebeseg.toml``), at the three
 corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, resistors and capacitors
 high; ff_hot: ff, 1.9 V, 85 C, low) and at the crossings named in the rows.
@@ -138,7 +142,7 @@ code is the drive that gives 3 dBm in S8 at tt.
      - ff_hot
      - Limit
    * - Small-signal gain, S8 (dB)
-     - 16.59
+     - 16.60
      - 17.51
      - 15.60
      -
@@ -150,7 +154,7 @@ code is the drive that gives 3 dBm in S8 at tt.
    * - Output P1dB (dBm)
      - 7.27
      - 6.77
-     - 7.58
+     - 7.59
      -
    * - Gain at 6 dBm against small signal (dB)
      - 0.64
@@ -168,33 +172,33 @@ code is the drive that gives 3 dBm in S8 at tt.
      - 5.99 to 6.06
      - 5.2 to 6.8
    * - Gain steps over 20 mismatch samples (dB)
-     - 5.62 to 6.42
-     -
+     - 5.65 to 6.30
+     - 5.51 to 6.39
      -
      - 5.2 to 6.8
    * - Supply power at full code (mW)
-     - 46.97
-     - 36.70
-     - 62.21
+     - 47.14
+     - 36.86
+     - 62.47
      - at most 50 at tt
    * - Supply current at -12 dBm, segmented against all on
-     - 0.308
+     - 0.319
      -
      -
      - at most 0.40 at tt
-   * - Envelope settling after a section toggle (ns)
-     - 2.94 to 4.81
-     - 3.73 to 11.88
-     - 1.68 to 4.84
+   * - Envelope settling after a section toggle, toggle bench (ns)
+     - 2.94 to 4.77
+     - 3.73 to 11.79
+     - 1.67 to 4.84
      - at most 6, missed
    * - Driver common-mode settling (ns)
-     - 2.92 to 4.65
-     - 3.29 to 6.14
-     - 2.64 to 4.13
+     - 2.92 to 4.60
+     - 3.32 to 5.47
+     - 2.65 to 4.12
      - at most 10
    * - Wake from power-down to within 1 dB (ns)
      - 105
-     - 136
+     - 137
      - 78
      - at most 200
    * - Common-mode loop phase margin (degrees)
@@ -228,26 +232,37 @@ code is the drive that gives 3 dBm in S8 at tt.
      - 12.6
      - 2 (stretch), missed
    * - Control-to-envelope skew across sections (ps)
-     - 1085
-     - 1244
-     - 1009
+     - 1064
+     - 1275
+     - 1011
      - 100 (stretch), missed
 
-The envelope settling row is missed at ss_cold only, where B, C and D
-switch off together (11.88 ns) and turn on at successive samples from rest
-(7.74 ns); every other event settles within 5.61 ns there, and every
-event within 4.81 ns at tt and 4.84 ns at ff_hot. The turn-off of B,
-C and D kicks the tail bias vtail, which recovers through the reference
-diode in about 25 ns at ss_cold, and section A's envelope follows it; that
-is not the whole cause, and the rest is not yet attributed. The design notes
+The envelope settling row is missed at ss_cold and at tt. The figures above
+are those of the toggle bench, whose events come 40 ns apart and switch B and
+C with the other sections on, states that the controller never makes. There
+B, C and D switching off together take 11.79 ns at ss_cold and turning on at
+successive samples from rest 6.86 ns, and every other event settles within
+4.96 ns at ss_cold, 4.77 ns at tt and 4.84 ns at ff_hot. From a settled
+state, every turn-on, S4 to S1, S8 to S1 and S8 to S2 at ss_cold, and S8 to
+S1 at tt were seen to miss 6 ns (up to 17.7 ns and 11.6 ns), in hand runs of
+each state change of the controller with 60 ns holds on the extracted core;
+every change settled within 5.66 ns at ff_hot. The envelope keeps a tail of
+about 1% that decays over some 40 ns, part of which a 40 ns hold reads as
+the final value. The turn-off of B, C and D kicks the tail bias vtail, which
+recovers through the reference diode in about 25 ns at ss_cold, and section
+A's envelope follows it; that is not the whole cause, and the rest is not yet
+attributed. The design notes
 "Tail bias recovery after several sections switch", "Envelope settling at
 ss_cold after a wake" and "Replica loop wind-up during a wake" hold the
 attempts.
 
 The nominal gain steps sit within 0.07 dB of 6.02 dB at every corner, and
-5.96 to 6.11 dB at the two crossings (hand runs of ``signoff sim steps``).
-Over the 20 mismatch samples of run J the 60 steps have a mean of 6.03 dB and
-a standard deviation of 0.17 dB. ``make mismatch``, 200 samples at tt with
+5.96 to 6.11 dB at the two crossings (hand runs of ``signoff sim steps``, on
+the delay cells before their comparators were rebuilt, which moved the
+nominal steps at ss_cold by less than 0.001 dB).
+Over the 20 mismatch samples of run K the 60 steps have a mean of 6.02 dB and
+a standard deviation of 0.13 dB at tt, and a mean of 6.01 dB and a standard
+deviation of 0.17 dB at ss_cold. ``make mismatch``, 200 samples at tt with
 the seed 20261 on the same circuit, gives:
 
 .. list-table::
@@ -260,11 +275,11 @@ the seed 20261 on the same circuit, gives:
    * - Standard deviation (dB)
      - 0.16
    * - Least and greatest step (dB)
-     - 5.54, 6.56
+     - 5.52, 6.47
    * - Samples with every step within 5.2 to 6.8 dB
      - 200 of 200
    * - Samples with every step within 5.6 to 6.4 dB
-     - 191 of 200
+     - 195 of 200
 
 The spread is that of the common-mode loops' offsets (about 11 mV sigma a
 loop), which move each section's output-stage bias; OTAs sized for a 3 mV
@@ -273,19 +288,19 @@ loop offset and the gain steps").
 
 .. image:: ebeseg_gain_current.png
 
-Gain and supply current against output power, all sections on (run J, sweep
+Gain and supply current against output power, all sections on (run K, sweep
 bench; the grey line marks 6 dBm).
 
 .. image:: ebeseg_states.png
 
-Output and supply current in each state at full-code drive (run J, function
+Output and supply current in each state at full-code drive (run K, function
 bench).
 
 .. image:: ebeseg_toggle.png
 
 Envelope after a section toggle at tt, against its level 38 to 40 ns after
 the control edge at the core pin, with the 1% band: the whole step over the
-first 12 ns (left) and the band over the 40 ns hold (right) (run J, toggle
+first 12 ns (left) and the band over the 40 ns hold (right) (run K, toggle
 bench). The
 switching of B, C and D together shows the tail bias recovery.
 
@@ -297,8 +312,8 @@ clamped to vss and the cascode gates pulled to vssp; phi1..3 are ignored.
 After pd falls, the reference starts, rdy rises once the driver tails are up,
 and the sections then enable. Until rdy, the replica loop is held at a preset
 near its settled level, so parked sections are ready for a turn-on as soon as
-the wake ends. The output is within 1 dB of its final level 78 to 136 ns after
-the release (run J).
+the wake ends. The output is within 1 dB of its final level 78 to 137 ns after
+the release (run K).
 
 Segment controller interface
 ----------------------------
@@ -367,7 +382,7 @@ SystemVerilog model of the complex envelope. Its gains, compression, section
 delays and step shapes are fitted at each corner to whole-core transistor
 runs on the extracted blocks, and it is checked against a further transistor
 run that the fit never saw. The figures below come from the model bench of
-run J at each corner.
+run K at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -378,36 +393,40 @@ run J at each corner.
      - ff_hot
      - Limit
    * - Model against transistors, full-code gain, worst state (dB)
-     - 0.099
-     - 0.125
-     - 0.040
+     - 0.098
+     - 0.124
+     - 0.039
      - at most 0.5
    * - Two-tone IM3, 10 MHz apart, peak at full code, phi a quarter cycle
        late (dBc)
      - -31.5
-     - -30.5
+     - -31.2
      - -31.8
      - at most -28
    * - The same, phi a quarter cycle early (dBc)
-     - -38.3
-     - -36.7
+     - -38.6
+     - -42.9
      - -37.7
      -
 
 The permitted latency error follows from these runs: with phi within a
 quarter cycle (1.56 ns) of the RF envelope either way, which the half-cycle
-alignment step always reaches, IM3 stays at -30.5 dBc or lower at every
-corner. Phi late is the worse direction, because it adds to the sections' own
-turn-on delays. Larger errors were not run.
+alignment step always reaches, the model gives -31.2 dBc or lower at every
+corner. A whole-core run of the quarter-late case at ss_cold, two tones
+through the controller with held DAC samples, read worse than the model,
+though within -28 dBc (a hand run on the delay cells before their comparators
+were rebuilt), so the margin on the chip is smaller than the model shows. Phi
+late is the worse direction, because it adds to the sections' own turn-on
+delays. Larger errors were not run.
 
 .. image:: ebeseg_im3.png
 
 Spectrum of the model's output envelope for the two tones at each corner,
-phi a quarter cycle late and a sample on every envelope peak, the worst of
-the four cases at every corner in run J (model bench records
-two_tone_late_0.txt). The lines are 5 MHz apart, on either side of the
-carrier; the dashed marks are the IM3 limit at -15 and +15 MHz. The products
-at -35 and +35 MHz reach about -25 dBc at ss_cold (read from the plot): they come from the
+phi a quarter cycle late and a sample on every envelope peak (run K, model
+bench records two_tone_late_0.txt); with the peaks between samples IM3 reads
+0.25 to 0.34 dB worse (the table above). The lines are 5 MHz apart, on either
+side of the carrier; the dashed marks are the IM3 limit at -15 and +15 MHz. The products
+at -35 and +35 MHz reach about -26 dBc at ss_cold (read from the plot): they come from the
 sections switching on and off with the envelope and are not held by any row
 of the specification.
 

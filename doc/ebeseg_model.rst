@@ -172,12 +172,12 @@ printed for each of the four cases (row im3, at most -28 dBc).
 Results
 -------
 
-The figures below come from the model bench of run J, ``bash .ci/run`` in a
-clean clone of the commit that retuned full code for the output stage's
-longer cascode, with the three drawn blocks from their extracted layouts and
-the other three leaves as schematics, and the transistor runs at a largest
-step of 12 ps. The CPU time is that of the three ngspice runs, while the
-other benches of the sign-off ran beside them on 8 cores.
+The figures below come from the model bench of run K, ``bash .ci/run`` in a
+clean clone of the commit that rebuilt the delay cells' comparators, with the
+three drawn blocks from their extracted layouts and the other three leaves as
+schematics, and the transistor runs at a largest step of 12 ps. The CPU time
+is that of the three ngspice runs, while the other benches of the sign-off
+ran beside them on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -189,21 +189,21 @@ other benches of the sign-off ran beside them on 8 cores.
      - Settling misfit
      - ngspice CPU
    * - tt
-     - 0.036, 0.080, 0.099, 0.097
-     - -31.70, -31.49
-     - -38.30, -38.52
-     - 1.22%
-     - 8.4 min
+     - 0.036, 0.080, 0.098, 0.096
+     - -31.80, -31.55
+     - -38.62, -38.81
+     - 1.24%
+     - 7.7 min
    * - ss_cold
-     - 0.033, 0.098, 0.122, 0.125
-     - -30.52, -30.67
-     - -36.67, -38.14
-     - 1.39%
-     - 10.0 min
+     - 0.033, 0.098, 0.122, 0.124
+     - -31.53, -31.25
+     - -42.91, -42.94
+     - 1.36%
+     - 7.7 min
    * - ff_hot
-     - 0.032, 0.032, 0.040, 0.039
-     - -32.10, -31.76
-     - -37.70, -37.88
+     - 0.032, 0.032, 0.039, 0.038
+     - -32.11, -31.78
+     - -37.69, -37.88
      - 0.94%
      - 7.8 min
 

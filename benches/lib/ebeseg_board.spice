@@ -23,7 +23,8 @@ rsp src_p out_p {rsrc/2}
 rsn src_n out_n {rsrc/2}
 .ends
 
-* rfout pad with esd, to the die ground
+* rfout pad with esd; ngspice reads the port gnd as its global ground, so the pair
+* returns to the board ground, not to the vssp that the instances below name
 .subckt ebeseg_pad pad gnd
 cpad pad esd {cpad}
 resd esd gnd {1/(2*pi*f0*cpad*qpad)}
